@@ -1,0 +1,536 @@
+"""Geometric audit of a layout: tap rings, their contacts and rails, and the ties of every gate."""
+
+import argparse
+import dataclasses
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+RING_KEYS = ("cell", "type", "rail")
+
+# implant that must cover the ring's tap, and whether the tap lies in nwell
+RING_TYPES = {
+    "ptap": ("psdm", False),
+    "nwell": ("nsdm", True),
+}
+
+# conductors that each cut layer joins where it overlaps them
+CUTS = {
+    "licon": ("sd", "tap", "poly", "li"),
+    "mcon": ("li", "met1"),
+    "via": ("met1", "met2"),
+    "via2": ("met2", "met3"),
+}
+CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
+
+
+class AuditError(Exception):
+    """An input that cannot be read, so that nothing could be checked."""
+
+
+@dataclasses.dataclass
+class Finding:
+    """A failed check, with its place in um in the top cell."""
+    ring: str
+    cell: str
+    rule: str
+    place: tuple
+    text: str
+
+    def line(self):
+        subject = f"ring {self.ring}" if self.ring else f"cell {self.cell}"
+        return f"FAIL {self.rule} {subject} at ({self.place[0]:.3f}, {self.place[1]:.3f}) um: {self.text}"
+
+
+@dataclasses.dataclass
+class RingResult:
+    """One listed ring, checked at one placement of its cell."""
+    cell: str
+    type: str
+    rail: str
+    origin: tuple
+    worst_gap: float = None
+    gap_place: tuple = None
+    findings: list = dataclasses.field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.findings
+
+    def line(self):
+        where = f"({self.origin[0]:.3f}, {self.origin[1]:.3f}) um"
+        gap = "no contacts measured" if self.worst_gap is None else f"worst contact gap {self.worst_gap:.3f} um"
+        state = "pass" if self.ok else f"{len(self.findings)} failed"
+        return f"ring {self.cell} ({self.type}, rail {self.rail}) at {where}: {state}, {gap}"
+
+
+@dataclasses.dataclass
+class Result:
+    gds: str
+    top: str
+    rings: list
+    gates: int
+    gate_findings: list
+    rings_required: bool = True
+
+    @property
+    def failures(self):
+        return [finding for ring in self.rings for finding in ring.findings] + self.gate_findings
+
+    @property
+    def worst(self):
+        measured = [ring for ring in self.rings if ring.worst_gap is not None]
+        return max(measured, key=lambda ring: ring.worst_gap, default=None)
+
+    @property
+    def worst_gap(self):
+        return self.worst.worst_gap if self.worst else None
+
+    @property
+    def worst_ring(self):
+        return self.worst.cell if self.worst else None
+
+    @property
+    def ok(self):
+        return (bool(self.rings) or not self.rings_required) and not self.failures
+
+
+def read_rings(path):
+    """The ring list: each entry names a cell, its ring type and the rail the ring must reach."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise AuditError(f"cannot read the ring list {path}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise AuditError(f"the ring list {path} is not valid TOML: {error}") from None
+
+    extra = sorted(set(data) - {"ring"})
+    if extra:
+        raise AuditError(f"the ring list {path} has unknown keys {', '.join(extra)}")
+    entries = data.get("ring")
+    if not isinstance(entries, list) or not entries:
+        raise AuditError(f"the ring list {path} lists no [[ring]]")
+
+    rings, cells = [], set()
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}, ring {number}"
+        if not isinstance(entry, dict):
+            raise AuditError(f"{where} is not a table")
+        unknown = sorted(set(entry) - set(RING_KEYS))
+        if unknown:
+            raise AuditError(f"{where} has unknown keys {', '.join(unknown)}")
+        for key in RING_KEYS:
+            if not isinstance(entry.get(key), str) or not entry[key]:
+                raise AuditError(f"{where} needs {key} as a non-empty string")
+        if entry["type"] not in RING_TYPES:
+            raise AuditError(f"{where} has type {entry['type']!r}; the types are {', '.join(RING_TYPES)}")
+        if entry["cell"] in cells:
+            raise AuditError(f"{where} lists cell {entry['cell']} a second time")
+        cells.add(entry["cell"])
+        rings.append(dict(entry))
+    return rings
+
+
+def read_layout(path, top=None):
+    path = Path(path)
+    if not path.is_file():
+        raise AuditError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise AuditError(f"cannot read the GDS {path}: {error}") from None
+    if layout.cells() == 0:
+        raise AuditError(f"the GDS {path} holds no cells")
+
+    if top is not None:
+        if not layout.has_cell(top):
+            raise AuditError(f"the GDS {path} has no cell {top}")
+        return layout, layout.cell(top)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise AuditError(f"the GDS {path} has top cells {names}; name one with --top")
+    return layout, tops[0]
+
+
+class Flat:
+    """The layout under the top cell flattened, with its conductors merged into nets on request."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.conductor = {name: self.region(name).merged() for name in ("tap", "poly", "li", "met1", "met2", "met3")}
+        self.diff = self.region("diff").merged()
+        # Gates cut the diffusion into source and drain pieces, so a shared diffusion does not join them.
+        self.conductor["sd"] = self.diff - self.conductor["poly"]
+        self.cut = {name: self.region(name).merged() for name in CUTS}
+        self.texts = {name: db.Texts() for name in CONDUCTORS}
+        for name in kit.LABELS:
+            for spec in (kit.LABELS[name], kit.PINS[name]):
+                index = layout.find_layer(*spec)
+                if index is not None:
+                    self.texts[name] += db.Texts(top.begin_shapes_rec(index))
+
+    def index(self, name):
+        return self.layout.find_layer(*kit.LAYERS[name])
+
+    def region(self, name, cell=None):
+        index = self.index(name)
+        if index is None:
+            return db.Region()
+        return db.Region((self.top if cell is None else cell).begin_shapes_rec(index))
+
+    def labels(self, net):
+        found = set()
+        for name, texts in self.texts.items():
+            if not texts.is_empty() and not net[name].is_empty():
+                found.update(text.string for text in texts.interacting(net[name]).each())
+        return found
+
+    def trace(self, layer, seed, enough):
+        """Grow the net of the seed's conductor pieces through the cuts until enough(net) or no growth."""
+        net = {name: db.Region() for name in CONDUCTORS}
+        net[layer] = self.conductor[layer].interacting(seed)
+        while not enough(net):
+            grown = False
+            for cut, joined in CUTS.items():
+                reached = db.Region()
+                for name in joined:
+                    reached += net[name]
+                cuts = self.cut[cut].overlapping(reached)
+                for name in joined:
+                    pieces = (net[name] + self.conductor[name].overlapping(cuts)).merged()
+                    if pieces.count() > net[name].count():
+                        net[name] = pieces
+                        grown = True
+            if not grown:
+                break
+        return net
+
+    def um(self, point):
+        return (round(point.x * self.dbu, 4), round(point.y * self.dbu, 4))
+
+    def centre(self, region):
+        """A point of the lowest, then leftmost piece, so that a report names the same piece every run.
+
+        The centre of a piece's box is given when it lies on the piece, else the piece's lowest left corner."""
+        pieces = sorted(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        centre = pieces[0].bbox().center()
+        if pieces[0].inside(centre):
+            return self.um(centre)
+        return self.um(min(pieces[0].each_point_hull(), key=lambda point: (point.y, point.x)))
+
+    def owner(self, layer, box):
+        """The cell whose own shape on layer covers box."""
+        area = db.Region(box)
+        iterator = self.top.begin_shapes_rec_touching(self.index(layer), box)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_polygon() or shape.is_box() or shape.is_path():
+                if not (db.Region(shape.polygon.transformed(iterator.trans())) & area).is_empty():
+                    return iterator.cell().name
+            iterator.next()
+        return self.top.name
+
+
+def placements(layout, top, cell):
+    """Transformations of every placement of cell under top, into the top cell."""
+    if cell.cell_index() == top.cell_index():
+        return [db.ICplxTrans()]
+    found = []
+    iterator = db.RecursiveInstanceIterator(layout, top)
+    iterator.targets = [cell.cell_index()]
+    while not iterator.at_end():
+        found.append(iterator.trans() * iterator.inst_trans())
+        iterator.next()
+    return found
+
+
+def check_ring(flat, entry, cell, trans):
+    name = entry["cell"]
+    result = RingResult(name, entry["type"], entry["rail"], flat.um(trans.disp))
+
+    def fail(rule, place, text):
+        result.findings.append(Finding(name, name, rule, place, text))
+
+    diff = flat.region("diff", cell).transformed(trans).merged()
+    if diff.is_empty():
+        fail("encloses", result.origin, f"cell {name} has no diffusion for its ring to enclose")
+        return result
+
+    # closed loop around the cell's diffusion
+    ring, hole = enclosing_loop(flat, diff)
+    if ring is None:
+        place, text = open_loop(flat, cell, trans, diff)
+        fail("closed", place, f"no closed tap loop encloses the diffusion of cell {name}{text}")
+        return result
+
+    outside = diff - db.Region(hole)
+    if not outside.is_empty():
+        fail("encloses", flat.centre(outside),
+             f"{outside.count()} piece(s) of the cell's diffusion lie outside the ring")
+
+    # implant and well of the ring's type
+    tap = db.Region(ring)
+    implant, in_nwell = RING_TYPES[entry["type"]]
+    bare = tap - flat.region(implant)
+    if not bare.is_empty():
+        fail("type", flat.centre(bare), f"{entry['type']} ring tap is not covered by {implant}")
+    nwell = flat.region("nwell")
+    wrong = (tap - nwell) if in_nwell else (tap & nwell)
+    if not wrong.is_empty():
+        where = "outside" if in_nwell else "inside"
+        fail("type", flat.centre(wrong), f"{entry['type']} ring tap lies {where} nwell")
+
+    # contacts along every side
+    sides = contact_gaps(flat, ring, hole)
+    if not sides:
+        fail("contacts", flat.um(ring.bbox().p1),
+             "the ring's sides cannot be measured, because its hole is not rectilinear or no side is longer than the ring is wide")
+    else:
+        pitch = 2 * round(kit.CONTACT_PITCH / flat.dbu)
+        for gap, place, text in sides:
+            if gap > pitch:
+                fail("contacts", place, f"{text} of {gap * flat.dbu / 2:.3f} um exceeds the contact pitch {kit.CONTACT_PITCH:.3f} um")
+        gap, place, _ = max(sides, key=lambda side: side[0])
+        result.worst_gap, result.gap_place = round(gap * flat.dbu / 2, 4), place
+
+    # rail pin on the ring's net
+    rail = entry["rail"]
+    net = flat.trace("tap", tap, lambda net: rail in flat.labels(net))
+    labels = flat.labels(net)
+    if rail not in labels:
+        others = f"; its net carries {', '.join(sorted(labels))}" if labels else "; its net carries no label"
+        fail("rail", flat.um(ring.bbox().p1), f"the ring does not reach a label {rail}{others}")
+    return result
+
+
+def enclosing_loop(flat, diff):
+    """The tap polygon and hole that hold most of the diffusion, the smallest hole when several hold it all."""
+    best, best_key = (None, None), None
+    bound = diff.bbox()
+    for polygon in flat.conductor["tap"].each():
+        if polygon.holes() == 0 or not polygon.bbox().overlaps(bound):
+            continue
+        for number in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(number)))
+            held = (diff & db.Region(hole)).area()
+            if held == 0:
+                continue
+            key = (held, -hole.area())
+            if best_key is None or key > best_key:
+                best, best_key = (polygon, hole), key
+    return best
+
+
+def open_loop(flat, cell, trans, diff):
+    """Where the tap near the cell would close around its diffusion, for the report."""
+    reach = round(kit.RULES["difftap.3"] / 2 / flat.dbu)
+    near = flat.conductor["tap"].interacting(db.Region(cell.bbox().transformed(trans)))
+    closed = near.sized(reach).sized(-reach)
+    for polygon in closed.each():
+        for number in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(number)))
+            if (diff & db.Region(hole)).is_empty():
+                continue
+            gaps = db.Region(polygon) - near
+            if not gaps.is_empty():
+                widest = max(gaps.each(), key=lambda piece: piece.area())
+                return flat.um(widest.bbox().center()), "; the tap loop is open here"
+    return flat.um(diff.bbox().center()), ""
+
+
+def contact_gaps(flat, ring, hole):
+    """The widest contact gap of each side of the ring, one side to each straight edge of its hole.
+
+    Work in half database units, so that contact centres stay integers. A side runs along the ring's centre
+    line from corner to corner: past the hole's corner by half the next side's width where the tap wraps
+    round the corner, and short of it where the hole's corner is reentrant."""
+    double = db.ICplxTrans(2.0)
+    tap = ring.transformed(double)
+    points = [point * 2 for point in hole.each_point_hull()]
+    count = len(points)
+
+    box = ring.bbox()
+    centres = set()
+    iterator = flat.top.begin_shapes_rec_touching(flat.index("licon"), box)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_polygon() or shape.is_box() or shape.is_path():
+            contact = shape.bbox().transformed(iterator.trans())
+            centre = db.Point(contact.left + contact.right, contact.bottom + contact.top)
+            if tap.inside(centre):
+                centres.add((centre.x, centre.y))
+        iterator.next()
+
+    edges = []
+    for number in range(count):
+        start, end = points[number], points[(number + 1) % count]
+        if start.x != end.x and start.y != end.y:
+            return None
+        length = abs(end.x - start.x) + abs(end.y - start.y)
+        along = db.Vector((end.x - start.x) // length, (end.y - start.y) // length)
+        normal = db.Vector(-along.y, along.x)
+        middle = db.Point((start.x + end.x) // 2, (start.y + end.y) // 2)
+        if not tap.inside(middle + normal):
+            normal = -normal
+        edges.append((start, length, along, normal, width(tap, middle, normal)))
+
+    sides = []
+    for number, (start, length, along, normal, depth) in enumerate(edges):
+        before, after = edges[number - 1], edges[(number + 1) % count]
+        # a corner is outward where the neighbouring edge turns away from the tap
+        outward_before = dot(before[2], normal) > 0
+        outward_after = dot(after[2], normal) < 0
+        first = -before[4] // 2 if outward_before else before[4] // 2
+        last = length + after[4] // 2 if outward_after else length - after[4] // 2
+        low = -before[4] if outward_before else 0
+        high = length + after[4] if outward_after else length
+        if last <= first:
+            continue
+
+        offsets = [db.Point(*centre) - start for centre in centres]
+        positions = sorted({dot(offset, along) for offset in offsets
+                            if 0 < dot(offset, normal) < depth and low <= dot(offset, along) <= high})
+        if not positions:
+            gap, at, text = last - first, (first + last) // 2, "side with no contact, length"
+        else:
+            spans = [(positions[0] - first, first, "gap from the side's end to its first contact")]
+            spans += [(b - a, a, "gap between contacts") for a, b in zip(positions, positions[1:])]
+            spans.append((last - positions[-1], positions[-1], "gap from the last contact to the side's end"))
+            gap, from_position, text = max(spans, key=lambda span: span[0])
+            at = from_position + max(gap, 0) // 2
+        place = start + along * at + normal * (depth // 2)
+        sides.append((max(gap, 0), (round(place.x * flat.dbu / 2, 4), round(place.y * flat.dbu / 2, 4)), text))
+    return sides
+
+
+def width(tap, middle, normal):
+    """Depth of the tap behind a hole edge, measured from the edge's middle along the normal."""
+    reach = max(tap.bbox().width(), tap.bbox().height())
+    tip = middle + normal * reach
+    probe = db.Box(db.Point(min(middle.x, tip.x) - 1, min(middle.y, tip.y) - 1),
+                   db.Point(max(middle.x, tip.x) + 1, max(middle.y, tip.y) + 1))
+    for piece in (db.Region(tap) & db.Region(probe)).each():
+        if piece.inside(middle + normal):
+            box = piece.bbox()
+            return box.width() if normal.x else box.height()
+    return 0
+
+
+def dot(a, b):
+    return a.x * b.x + a.y * b.y
+
+
+def check_gates(flat):
+    """Each gate's poly must reach a diffusion or tap contact or a labelled pin."""
+    gates = (flat.conductor["poly"] & flat.diff).merged()
+    tied, floating, findings = set(), set(), []
+
+    def enough(net):
+        return not net["sd"].is_empty() or not net["tap"].is_empty() or bool(flat.labels(net))
+
+    for gate in sorted(gates.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        poly = flat.conductor["poly"].interacting(db.Region(gate))
+        key = next(poly.each()).to_s()
+        if key not in tied and key not in floating:
+            net = flat.trace("poly", poly, enough)
+            verdict = tied if enough(net) else floating
+            verdict.update(piece.to_s() for piece in net["poly"].each())
+        if key in floating:
+            box = gate.bbox()
+            cell = flat.owner("poly", box)
+            findings.append(Finding("", cell, "gate", flat.um(box.center()),
+                                    "gate poly is on a net of its own, with no diffusion or tap contact and no labelled pin"))
+    return gates.count(), findings
+
+
+def audit(gds_path, rings_path, top=None):
+    """Check the listed rings and every gate of the layout; raises AuditError on input it cannot read.
+
+    rings_path None says that no ring is required, as for a pair drawn with ring none; only gates are checked."""
+    entries = read_rings(rings_path) if rings_path is not None else []
+    layout, top_cell = read_layout(gds_path, top)
+    flat = Flat(layout, top_cell)
+
+    rings = []
+    for entry in entries:
+        if not layout.has_cell(entry["cell"]):
+            missing = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
+            missing.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0),
+                                            f"the GDS has no cell {entry['cell']}"))
+            rings.append(missing)
+            continue
+        cell = layout.cell(entry["cell"])
+        found = placements(layout, top_cell, cell)
+        if not found:
+            missing = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
+            missing.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0),
+                                            f"cell {entry['cell']} is not placed under {top_cell.name}"))
+            rings.append(missing)
+            continue
+        rings.extend(check_ring(flat, entry, cell, trans) for trans in found)
+
+    gates, gate_findings = check_gates(flat)
+    return Result(str(gds_path), top_cell.name, rings, gates, gate_findings, rings_path is not None)
+
+
+def report(result):
+    lines = ["AUDIT PASS" if result.ok else "AUDIT FAIL"]
+    if not result.rings_required:
+        lines.append("rings: none required")
+    for ring in result.rings:
+        lines.append(ring.line())
+        lines.extend(finding.line() for finding in ring.findings)
+    lines.extend(finding.line() for finding in result.gate_findings)
+    lines.append(f"gates: {result.gates} checked, {len(result.gate_findings)} on a net of their own")
+    if result.worst is not None:
+        lines.append(f"worst contact gap {result.worst_gap:.3f} um, ring {result.worst_ring} "
+                     f"at ({result.worst.gap_place[0]:.3f}, {result.worst.gap_place[1]:.3f}) um")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(result, path):
+    Path(path).write_text(report(result))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fiemo audit", description="Check tap rings and gate ties on a GDS.")
+    parser.add_argument("gds", help="layout to check")
+    parser.add_argument("--rings", required=True, help="TOML list of the rings that the layout must have")
+    parser.add_argument("--top", help="top cell, when the GDS has more than one")
+    parser.add_argument("--report", help="file for the plain-text report")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 2
+
+    try:
+        result = audit(args.gds, args.rings, top=args.top)
+    except AuditError as error:
+        text = f"AUDIT FAIL\nerror: {error}\n"
+        print(text, end="", file=sys.stderr)
+        if args.report:
+            try:
+                Path(args.report).write_text(text)
+            except OSError as problem:
+                print(f"error: cannot write the report {args.report}: {problem.strerror or problem}", file=sys.stderr)
+        return 2
+
+    text = report(result)
+    print(text, end="")
+    if args.report:
+        try:
+            Path(args.report).write_text(text)
+        except OSError as error:
+            print(f"error: cannot write the report {args.report}: {error.strerror or error}", file=sys.stderr)
+            return 2
+    return 0 if result.ok else 1

@@ -1,0 +1,158 @@
+"""SKY130 layers, the design rules that fiemo's drawing uses, and the devices it draws."""
+
+import dataclasses
+import os
+from pathlib import Path
+
+KIT = "sky130"
+PROCESS = "sky130A"
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "capm": (89, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+}
+
+# text and pin purposes for the routing layers
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+# Each value in um, under the rule's name in the kit's rule set.
+RULES = {
+    "nwell.1": 0.84,       # nwell width
+    "nwell.2a": 1.27,      # nwell spacing
+    "difftap.1": 0.15,     # diff or tap width
+    "difftap.2": 0.42,     # transistor width
+    "difftap.3": 0.27,     # diff or tap spacing
+    "difftap.8": 0.18,     # nwell enclosure of p-diffusion
+    "difftap.9": 0.34,     # n-diffusion to nwell
+    "difftap.10": 0.18,    # nwell enclosure of n-tap
+    "difftap.11": 0.13,    # p-tap to nwell
+    "poly.1a": 0.15,       # poly width
+    "poly.2": 0.21,        # poly spacing
+    "poly.4": 0.075,       # poly to diffusion
+    "poly.7": 0.25,        # diffusion extension beyond the gate
+    "poly.8": 0.13,        # poly extension beyond the gate
+    "licon.1": 0.17,       # contact size
+    "licon.2": 0.17,       # contact spacing
+    "licon.5a": 0.04,      # diffusion enclosure of contact
+    "licon.5c": 0.06,      # diffusion enclosure of contact, one direction
+    "licon.7": 0.12,       # tap enclosure of contact, one direction
+    "licon.8": 0.05,       # poly enclosure of contact
+    "licon.8a": 0.08,      # poly enclosure of contact, one direction
+    "licon.11": 0.055,     # diffusion contact to gate
+    "licon.14": 0.19,      # poly contact to diffusion
+    "licon.15": 0.1,       # npc enclosure of poly contact
+    "npc.1": 0.27,         # npc width
+    "npc.4": 0.09,         # npc to gate
+    "li.1": 0.17,          # li width
+    "li.3": 0.17,          # li spacing
+    "li.5": 0.08,          # li enclosure of contact, two adjacent sides
+    "li.6": 0.0561,        # li area, um2
+    "ct.1": 0.17,          # mcon size
+    "ct.2": 0.19,          # mcon spacing
+    "m1.1": 0.14,          # met1 width
+    "m1.2": 0.14,          # met1 spacing
+    "m1.4": 0.03,          # met1 enclosure of mcon
+    "m1.5": 0.06,          # met1 enclosure of mcon, two adjacent sides
+    "m1.6": 0.083,         # met1 area, um2
+    "via.1a": 0.15,        # via size
+    "via.2": 0.17,         # via spacing
+    "via.4a": 0.055,       # met1 enclosure of via
+    "via.5a": 0.085,       # met1 enclosure of via, two adjacent sides
+    "m2.1": 0.14,          # met2 width
+    "m2.2": 0.14,          # met2 spacing
+    "m2.4": 0.055,         # met2 enclosure of via
+    "m2.5": 0.085,         # met2 enclosure of via, two adjacent sides
+    "m2.6": 0.0676,        # met2 area, um2
+    "nsd.1": 0.38,         # implant width
+    "nsd.2": 0.38,         # implant spacing
+    "nsd.5a": 0.125,       # implant enclosure of diffusion
+    "lvtn.1a": 0.38,       # lvtn width
+    "lvtn.4b": 0.18,       # lvtn enclosure of gate
+}
+
+# Gaps that are wider than a single rule, because they are sums of rules in the drawing.
+CONTACT_PITCH = RULES["licon.1"] + RULES["licon.2"]
+
+
+class KitError(ValueError):
+    """A device or size that the kit's models do not cover."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str          # "n" or "p"
+    threshold: str         # "lvt" or "regular"
+    w_min: float
+    w_max: float
+    l_min: float
+    l_max: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def ring(self):
+        return "ptap" if self.polarity == "n" else "nwell"
+
+    def check(self, w, l):
+        """Refuse a finger that no model bin covers."""
+        for value, low, high, what in ((w, self.w_min, self.w_max, "w"), (l, self.l_min, self.l_max, "l")):
+            if not isinstance(value, (int, float)) or value != value:
+                raise KitError(f"{self.name}: {what} must be a number in um, not {value!r}")
+            if not low <= value <= high:
+                raise KitError(f"{self.name}: {what} = {value:g} um is outside the kit's models, "
+                               f"which cover {low:g} to {high:g} um (ngspice would stop with 'could not find a valid modelname')")
+            if abs(round(value / GRID) * GRID - value) > 1e-9:
+                raise KitError(f"{self.name}: {what} = {value:g} um is not on the {GRID:g} um grid")
+
+
+# Limits from the bins of the kit's combined models. W is the width of one finger; L above 20 um is a series stack.
+DEVICES = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", "lvt", 0.42, 100.0, 0.15, 20.0),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", "lvt", 0.42, 100.0, 0.35, 20.0),
+    "nfet_01v8": Device("nfet_01v8", "n", "regular", 0.42, 100.0, 0.15, 20.0),
+    "pfet_01v8": Device("pfet_01v8", "p", "regular", 0.42, 100.0, 0.15, 20.0),
+}
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise KitError(f"unknown device {name!r}; fiemo draws {', '.join(DEVICES)}") from None
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", ""))
+    if not os.environ.get("PDK_ROOT") or not (root / PROCESS).is_dir():
+        raise KitError(f"PDK_ROOT must name the folder that holds {PROCESS}")
+    return root
+
+
+def models():
+    """The kit's combined ngspice library, which loads several times faster than libs.tech/ngspice's."""
+    path = pdk_root() / PROCESS / "libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"the kit has no {path.name} under {path.parent}")
+    return path

@@ -1,0 +1,310 @@
+import random
+
+import klayout.db as db
+import pytest
+
+from cases import ringed
+from fiemo import audit, kit
+
+
+def run(tmp_path, drawn, *entries):
+    """Audit a drawn (layout, cell) against a ring list of (cell, type, rail) entries."""
+    _layout, cell = drawn
+    gds = ringed.write(cell, tmp_path / "layout.gds")
+    rings = ringed.rings_toml(tmp_path / "audit.toml", *entries)
+    return audit.audit(gds, rings), gds, rings
+
+
+def row(**options):
+    layout = db.Layout()
+    return layout, ringed.row(layout, "row", **options)
+
+
+def rules(result):
+    return [finding.rule for finding in result.failures]
+
+
+def near(place, x, y):
+    return abs(place[0] - x) < 0.01 and abs(place[1] - y) < 0.01
+
+
+def test_clean_row_passes(tmp_path):
+    result, gds, rings = run(tmp_path, row(), ("row", "ptap", "B"))
+    assert result.ok, audit.report(result)
+    assert result.worst_gap == pytest.approx(0.34)
+    assert result.worst_ring == "row"
+    assert result.gates == 4
+
+    report = tmp_path / "audit.txt"
+    assert audit.main([str(gds), "--rings", str(rings), "--report", str(report)]) == 0
+    assert report.read_text().splitlines()[0] == "AUDIT PASS"
+
+
+def test_clean_pfet_row_in_nwell_passes(tmp_path):
+    result, _, _ = run(tmp_path, row(polarity="p"), ("row", "nwell", "B"))
+    assert result.ok, audit.report(result)
+
+
+def test_placed_and_rotated_subcells_pass(tmp_path):
+    layout = db.Layout()
+    cell = ringed.row(layout, "row")
+    block = layout.create_cell("block")
+    block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, db.Vector(10000, 5000))))
+    block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(20000, 0))))
+    result, _, _ = run(tmp_path, (layout, block), ("row", "ptap", "B"))
+    assert result.ok, audit.report(result)
+    assert sorted(ring.origin for ring in result.rings) == [(10.0, 5.0), (20.0, 0.0)]
+
+
+def test_ring_open_by_one_grid_step_fails(tmp_path):
+    result, gds, rings = run(tmp_path, row(slot=True), ("row", "ptap", "B"))
+    assert rules(result) == ["closed"]
+    finding = result.failures[0]
+    assert finding.ring == "row"
+    assert near(finding.place, (ringed.ROW_X + 600 + ringed.RING_WIDTH / 2) / 1000, -0.2975)
+    assert audit.main([str(gds), "--rings", str(rings)]) == 1
+
+
+def test_innermost_of_nested_rings_is_checked(tmp_path):
+    # the outer loop has no contacts, so only the ring next to the row passes
+    layout, cell = row()
+    outer = db.Region(db.Box(-3000, -3000, ringed.ROW_X + 3000, ringed.ROW_W + 3000))
+    ringed.shapes(cell, "tap").insert(outer - outer.sized(-ringed.RING_WIDTH))
+    ringed.shapes(cell, "psdm").insert(outer)
+    result, _, _ = run(tmp_path, (layout, cell), ("row", "ptap", "B"))
+    assert result.ok, audit.report(result)
+
+
+def test_missing_ring_fails(tmp_path):
+    layout, cell = row()
+    cell.shapes(layout.layer(*kit.LAYERS["tap"])).clear()
+    result, _, _ = run(tmp_path, (layout, cell), ("row", "ptap", "B"))
+    assert rules(result) == ["closed"]
+
+
+@pytest.mark.parametrize("step, ok", [(0.345, False), (0.340, True)])
+def test_contact_step_at_the_pitch(tmp_path, step, ok):
+    result, gds, rings = run(tmp_path, row(top_step=step), ("row", "ptap", "B"))
+    assert result.ok is ok, audit.report(result)
+    assert result.worst_gap == pytest.approx(step)
+    if not ok:
+        assert rules(result) == ["contacts"]
+        top = (ringed.ROW_W + 900 + ringed.RING_WIDTH / 2) / 1000
+        assert result.failures[0].place[1] == pytest.approx(top)
+    assert audit.main([str(gds), "--rings", str(rings)]) == (0 if ok else 1)
+
+
+@pytest.mark.parametrize("offset, ok", [(0.345, False), (0.340, True)])
+@pytest.mark.parametrize("corner, inward", [((-805, 1805), 1), ((1805, 1805), -1)])
+def test_first_contact_from_the_sides_end(tmp_path, offset, ok, corner, inward):
+    layout = db.Layout()
+    cell = layout.create_cell("island")
+    ringed.shapes(cell, "diff").insert(db.Box(0, 0, 1000, 1000))
+    corner = db.Point(*corner)
+    near_corner = [corner + db.Vector(inward * distance, 0) for distance in range(0, 400, 5)]
+    ringed.ring(cell, db.Box(-600, -600, 1600, 1600), omit=near_corner)
+    ringed.square(cell, "licon", corner.x + inward * ringed.nm(offset), corner.y, ringed.CONTACT)
+
+    result, _, _ = run(tmp_path, (layout, cell), ("island", "ptap", "B"))
+    assert result.ok is ok, audit.report(result)
+    assert result.worst_gap == pytest.approx(0.34 if ok else offset)
+    if not ok:
+        assert rules(result) == ["contacts"]
+        assert "side's end" in result.failures[0].text
+
+
+def test_rectilinear_ring_passes_and_needs_contacts_on_reentrant_sides(tmp_path):
+    hole = db.Polygon([db.Point(*xy) for xy in [(0, 0), (3000, 0), (3000, 1500), (1500, 1500), (1500, 3000), (0, 3000)]])
+
+    def draw(step_of=None):
+        layout = db.Layout()
+        cell = layout.create_cell("corner")
+        ringed.shapes(cell, "diff").insert(db.Box(300, 300, 1200, 2700))
+        ringed.shapes(cell, "diff").insert(db.Box(300, 300, 2700, 1200))
+        ringed.ring(cell, hole, step_of=step_of)
+        return layout, cell
+
+    result, _, _ = run(tmp_path, draw(), ("corner", "ptap", "B"))
+    assert result.ok, audit.report(result)
+    assert result.worst_gap == pytest.approx(0.34)
+
+    # the reentrant side from (3.205, 1.705) to (1.705, 1.705) keeps only its two corner contacts
+    def sparse(start, end):
+        return 1.5 if start.y == end.y == 1705 else None
+
+    result, _, _ = run(tmp_path, draw(sparse), ("corner", "ptap", "B"))
+    assert rules(result) == ["contacts"]
+    assert result.worst_gap == pytest.approx(1.5)
+    assert near(result.failures[0].place, 2.455, 1.705)
+
+
+def test_floating_dummy_gate_fails(tmp_path):
+    result, gds, rings = run(tmp_path, row(floating_dummy=True), ("row", "ptap", "B"))
+    assert rules(result) == ["gate"]
+    finding = result.failures[0]
+    assert finding.cell == "row"
+    last = ringed.STRIP + (ringed.FINGERS - 1) * ringed.PITCH + ringed.ROW_L // 2
+    assert near(finding.place, last / 1000, ringed.ROW_W / 2000)
+    assert audit.main([str(gds), "--rings", str(rings)]) == 1
+
+
+def two_rings(tmp_path, steps, order):
+    layout = db.Layout()
+    block = layout.create_cell("block")
+    for number, (name, step) in enumerate(steps.items()):
+        cell = ringed.row(layout, name, step=step)
+        block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(number * 8000, 0))))
+    return run(tmp_path, (layout, block), *[(name, "ptap", "B") for name in order])
+
+
+@pytest.mark.parametrize("order", [("row_close", "row_wide"), ("row_wide", "row_close")])
+def test_worse_of_two_passing_rings_is_reported_in_either_order(tmp_path, order):
+    result, gds, rings = two_rings(tmp_path, {"row_close": 0.30, "row_wide": 0.34}, order)
+    assert result.ok, audit.report(result)
+    assert result.worst_ring == "row_wide"
+    assert result.worst_gap == pytest.approx(0.34)
+    report = tmp_path / "audit.txt"
+    audit.write_report(result, report)
+    assert "worst contact gap 0.340 um, ring row_wide" in report.read_text()
+
+
+@pytest.mark.parametrize("order", [("row_near", "row_far"), ("row_far", "row_near")])
+def test_worse_of_two_failing_rings_is_reported_in_either_order(tmp_path, order):
+    result, _, _ = two_rings(tmp_path, {"row_near": 0.345, "row_far": 0.36}, order)
+    assert not result.ok
+    assert result.worst_ring == "row_far"
+    assert result.worst_gap == pytest.approx(0.36)
+    assert {finding.ring for finding in result.failures if finding.rule == "contacts"} == {"row_far", "row_near"}
+
+
+def test_ring_not_reaching_its_rail_fails(tmp_path):
+    result, _, _ = run(tmp_path, row(rail_on_ring=False), ("row", "ptap", "B"))
+    assert rules(result) == ["rail"]
+
+
+def test_rail_label_across_a_gate_is_not_reached(tmp_path):
+    # the ring ties the dummies' outer diffusion, which shares one diffusion band with the labelled middle strip
+    result, _, _ = run(tmp_path, row(rail_on_ring=False, middle_label="B"), ("row", "ptap", "B"))
+    assert rules(result) == ["rail"]
+
+
+def test_ring_labelled_with_another_rail_fails(tmp_path):
+    result, _, _ = run(tmp_path, row(rail="VSS"), ("row", "ptap", "B"))
+    assert rules(result) == ["rail"]
+    assert "VSS" in result.failures[0].text
+
+
+@pytest.mark.parametrize("polarity, listed", [("n", "nwell"), ("p", "ptap")])
+def test_ring_of_the_wrong_type_fails(tmp_path, polarity, listed):
+    result, gds, rings = run(tmp_path, row(polarity=polarity), ("row", listed, "B"))
+    assert rules(result) == ["type", "type"]
+    assert audit.main([str(gds), "--rings", str(rings)]) == 1
+
+
+def test_diffusion_outside_the_ring_fails(tmp_path):
+    result, _, _ = run(tmp_path, row(stray_diff=True), ("row", "ptap", "B"))
+    assert rules(result) == ["encloses"]
+    assert near(result.failures[0].place, (ringed.ROW_X + 1750) / 1000, 0.25)
+
+
+def test_listed_cell_missing_from_the_gds_fails(tmp_path):
+    result, gds, rings = run(tmp_path, row(), ("row", "ptap", "B"), ("mirror", "ptap", "B"))
+    assert rules(result) == ["placed"]
+    assert audit.main([str(gds), "--rings", str(rings)]) == 1
+
+
+@pytest.fixture
+def clean(tmp_path):
+    _layout, cell = row()
+    gds = ringed.write(cell, tmp_path / "layout.gds")
+    rings = ringed.rings_toml(tmp_path / "audit.toml", ("row", "ptap", "B"))
+    return gds, rings
+
+
+def garble(path):
+    path.write_bytes(random.Random(11).randbytes(4096))
+    return path
+
+
+@pytest.mark.parametrize("broken", ["missing gds", "garbled gds", "missing rings", "garbled rings", "broken toml"])
+def test_unreadable_input_exits_2(tmp_path, clean, broken):
+    gds, rings = clean
+    if broken == "missing gds":
+        gds.unlink()
+    elif broken == "garbled gds":
+        garble(gds)
+    elif broken == "missing rings":
+        rings.unlink()
+    elif broken == "garbled rings":
+        garble(rings)
+    else:
+        rings.write_text('[[ring]]\ncell = "row"\ntype = "ptap\n')
+    report = tmp_path / "audit.txt"
+    assert audit.main([str(gds), "--rings", str(rings), "--report", str(report)]) == 2
+    assert report.read_text().splitlines()[0] == "AUDIT FAIL"
+    with pytest.raises(audit.AuditError):
+        audit.audit(gds, rings)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "ring = []\n",
+    '[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\nwidth = 0.41\n',
+    '[[ring]]\ncell = "row"\ntype = "ntap"\nrail = "B"\n',
+    '[[ring]]\ncell = "row"\ntype = "ptap"\n',
+    '[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\n[extra]\n',
+    '[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\n[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\n',
+])
+def test_ring_list_that_names_no_usable_ring_exits_2(tmp_path, clean, text):
+    gds, rings = clean
+    rings.write_text(text)
+    assert audit.main([str(gds), "--rings", str(rings)]) == 2
+
+
+def test_top_cell_must_be_single_or_named(tmp_path):
+    layout = db.Layout()
+    ringed.row(layout, "row")
+    ringed.row(layout, "spare")
+    gds = tmp_path / "layout.gds"
+    layout.write(str(gds))
+    rings = ringed.rings_toml(tmp_path / "audit.toml", ("row", "ptap", "B"))
+    assert audit.main([str(gds), "--rings", str(rings)]) == 2
+    assert audit.main([str(gds), "--rings", str(rings), "--top", "absent"]) == 2
+    assert audit.main([str(gds), "--rings", str(rings), "--top", "row"]) == 0
+
+
+def drawn_pair():
+    from fiemo.pair import Pair
+
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell("pair_nfet")
+    Pair(dev="nfet_01v8_lvt", w=1, l=4, nf=4, pattern="ABBA", dummies=1, ring="ptap").place(cell)
+    return layout, cell
+
+
+def test_drawn_pair_passes(tmp_path):
+    result, _, _ = run(tmp_path, drawn_pair(), ("pair_nfet", "ptap", "B"))
+    assert result.ok, audit.report(result)
+    assert result.worst_gap <= kit.CONTACT_PITCH
+
+
+def test_drawn_pair_without_its_ring_fails(tmp_path):
+    layout, cell = drawn_pair()
+    cell.shapes(layout.layer(*kit.LAYERS["tap"])).clear()
+    result, _, _ = run(tmp_path, (layout, cell), ("pair_nfet", "ptap", "B"))
+    assert "closed" in rules(result)
+
+
+def test_drawn_pair_with_a_floating_dummy_gate_fails(tmp_path):
+    layout, cell = drawn_pair()
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"]))).merged()
+    first = min(poly.each(), key=lambda polygon: polygon.bbox().left)
+    contacts = cell.shapes(layout.layer(*kit.LAYERS["licon"]))
+    for shape in list(contacts.each()):
+        if not (db.Region(shape.polygon) & db.Region(first)).is_empty():
+            contacts.erase(shape)
+    result, _, _ = run(tmp_path, (layout, cell), ("pair_nfet", "ptap", "B"))
+    assert rules(result) == ["gate"]
+    gate = result.failures[0].place
+    assert first.bbox().left / 1000 < gate[0] < first.bbox().right / 1000

@@ -1,0 +1,160 @@
+import json
+import re
+
+import klayout.db as db
+import pytest
+
+from fiemo import audit, cli, kit
+from fiemo.pair import Pair, PrimitiveError, parse_ratio, sequence
+
+README = dict(dev="nfet_01v8_lvt", w=1, l=4, nf=4, pattern="ABBA", dummies=1, ring="ptap")
+README_ARGS = ["--dev", "nfet_01v8_lvt", "--w", "1", "--l", "4", "--nf", "4", "--pattern", "ABBA", "--dummies", "1",
+               "--ring", "ptap"]
+
+
+def test_patterns_order_fingers():
+    assert sequence("ABBA", 4, 4) == "ABBAABBA"
+    assert sequence("ABAB", 3, 3) == "ABABAB"
+    assert sequence("AABB", 4, 4) == "AABBAABB"
+    order = sequence("centroid", 2, 8)
+    assert order == order[::-1] and order.count("A") == 2 and order.count("B") == 8
+    order = sequence("centroid", 1, 4)
+    assert order == order[::-1] and order[2] == "A"
+
+
+@pytest.mark.parametrize("pattern, count_a, count_b", [
+    ("ABBA", 1, 1),      # half a tile
+    ("ABBA", 4, 2),      # unequal sides
+    ("AABB", 3, 3),
+    ("ABAB", 2, 4),
+    ("centroid", 1, 3),  # both odd: no mirror-symmetric order exists
+    ("spiral", 2, 2),
+])
+def test_pattern_that_does_not_fit_is_refused(pattern, count_a, count_b):
+    with pytest.raises(PrimitiveError):
+        sequence(pattern, count_a, count_b)
+
+
+@pytest.mark.parametrize("text", ["1-1", "0:1", "1:0", "a:b", "1:1:1", "", "1.5:1"])
+def test_malformed_ratio_is_refused(text):
+    with pytest.raises(PrimitiveError):
+        parse_ratio(text)
+
+
+def test_ratio_sets_finger_counts():
+    pair = Pair(dev="nfet_01v8_lvt", w=1, l=1, nf=2, ratio="1:3", pattern="centroid")
+    assert (pair.count_a, pair.count_b) == (2, 6)
+
+
+@pytest.mark.parametrize("change", [
+    {"dev": "nokit"},
+    {"w": 0.415},            # one grid step under the models' narrowest finger
+    {"l": 20.005},           # one grid step over the longest
+    {"dev": "pfet_01v8_lvt", "l": 0.345, "ring": "nwell"},
+    {"w": 1.0001},           # off the grid
+])
+def test_size_outside_the_models_is_refused(change):
+    with pytest.raises(kit.KitError):
+        Pair(**{**README, **change})
+
+
+def test_sizes_at_the_model_limits_are_drawn():
+    Pair(**{**README, "w": 0.42, "l": 20})
+    Pair(**{**README, "dev": "pfet_01v8_lvt", "l": 0.35, "ring": "nwell"})
+
+
+@pytest.mark.parametrize("change", [
+    {"ring": "nwell"},                 # nfet in an n-tap loop
+    {"ring": "guard"},
+    {"ring": "none"},                  # dummies need a rail to tie to
+    {"nf": 0},
+    {"dummies": -1},
+    {"name": "pair one"},
+])
+def test_other_bad_parameters_are_refused(change):
+    with pytest.raises(PrimitiveError):
+        Pair(**{**README, **change})
+
+
+def test_abba_row_shares_all_diffusion():
+    pair = Pair(**README)
+    # one island of fingers between the two dummy islands
+    assert len(pair.plan.islands) == 3
+    assert [f.device for f in pair.plan.fingers] == ["dummy"] + list("ABBAABBA") + ["dummy"]
+
+
+def test_fragment_has_one_line_a_finger():
+    text = Pair(**README).fragment()
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1] == ".subckt pair DA DB GA GB S B" and lines[-1] == ".ends"
+    devices = [line for line in lines if line.startswith("X")]
+    assert len(devices) == 10
+    assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1") for line in devices)
+    assert sum(" DA GA S B " in line for line in devices) == 4
+    assert sum(" DB GB S B " in line for line in devices) == 4
+    assert sum(" B B B B " in line for line in devices) == 2
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_gradient_of_abba_is_zero():
+    figure = Pair(**README).gradient()
+    assert figure["offset_x_um"] == 0 and figure["offset_y_um"] == 0
+    assert figure["mismatch_x_mV"] == 0 and figure["mismatch_y_mV"] == 0
+
+
+def test_gradient_of_aabb_matches_hand_calculation():
+    # AABBAABB at an even gate pitch p: A sits at 0, 1, 4, 5 and B at 2, 3, 6, 7 pitches, so A is 2 p left of B.
+    # p is the gate length and one contact with its gate spacing on each side: 4 + 0.17 + 2 * 0.055 = 4.28 um.
+    figure = Pair(**{**README, "pattern": "AABB"}).gradient()
+    assert figure["offset_x_um"] == pytest.approx(-8.56, abs=1e-6)
+    assert figure["mismatch_x_mV"] == pytest.approx(-8.56, abs=1e-6)
+    assert figure["offset_y_um"] == 0
+
+
+def test_place_returns_pins_on_metal():
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell("pair")
+    pins = Pair(**README).place(cell)
+    assert set(pins) == {"DA", "DB", "GA", "GB", "S", "B"}
+    for net, shapes in pins.items():
+        assert shapes, net
+        assert all(layer in ("met1", "met2") for layer, _box in shapes)
+
+
+def test_drawn_pair_passes_the_audit(tmp_path):
+    paths = Pair(**README).write(tmp_path)
+    rings = tmp_path / "rings.toml"
+    rings.write_text('[[ring]]\ncell = "pair"\ntype = "ptap"\nrail = "B"\n')
+    result = audit.audit(paths["gds"], rings)
+    assert result.ok, audit.report(result)
+
+
+def test_pair_without_ring_has_its_gates_audited(tmp_path):
+    paths = Pair(**{**README, "ring": "none", "dummies": 0}).write(tmp_path)
+    result = audit.audit(paths["gds"], None)
+    assert result.ok and result.gates == 8
+
+
+def test_command_writes_the_four_files(tmp_path, capsys):
+    assert cli.main(["pair", *README_ARGS, "--out", str(tmp_path)]) == 0
+    folder = tmp_path / "pair"
+    assert sorted(path.name for path in folder.iterdir()) == ["audit.txt", "gradient.json", "pair.gds", "pair.spice", "rings.toml"]
+    assert (folder / "audit.txt").read_text().startswith("AUDIT PASS")
+    assert json.loads((folder / "gradient.json").read_text())["offset_x_um"] == 0
+    assert "AUDIT PASS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", [
+    ["--dev", "nokit"],
+    ["--w", "0.3"],
+    ["--l", "25"],
+    ["--pattern", "ABBA", "--nf", "3"],
+    ["--ratio", "1:x"],
+])
+def test_command_refuses_and_writes_nothing(tmp_path, capsys, change):
+    args = README_ARGS + change
+    assert cli.main(["pair", *args, "--out", str(tmp_path)]) != 0
+    assert list(tmp_path.iterdir()) == []
+    assert "error" in capsys.readouterr().err

@@ -1,0 +1,48 @@
+# fiemo
+
+fiemo draws matched device structures for the SKY130 process and builds analog blocks from them. A primitive is a
+matched structure rather than a single device. It carries its placement pattern, dummy fingers, tie-offs and guard
+ring, draws itself into a KLayout cell and writes the SPICE fragment of the same devices. The first block built from
+the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter at 1.0 V with a Verilog period
+counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
+
+This release holds the Pair primitive. It is drawn in six configurations, audited for its ring and gate ties, and
+signed off by `signoff/primitives.toml`. The manual is `doc/primitives.md`, and the design review findings with
+their coverage are in `doc/design_review.rst`.
+
+## Getting started
+
+Each of these two commands does all set-up on a fresh machine. It installs missing tools through apt-get, creates
+the Python environment in `.venv` and builds every layout and netlist from source.
+
+| Command | What it does |
+|---|---|
+| `make check` | the main job: the layout audit of every primitive cell, then `signoff run signoff/primitives.toml` |
+| `make test` | the tests, with pytest |
+
+The project needs Python 3.11, ngspice, Magic, Netgen and KLayout, the sky130A process kit under `$PDK_ROOT`, and
+the `signoff` command, which is the project's sign-off tool and is not packaged by Debian. Only a run that ends in
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still on the pending list.
+`.ci/run` runs both commands and prints `signoff/pending`.
+
+## Drawing a pair
+
+The command line and Python take the same parameters.
+
+    fiemo pair --dev nfet_01v8_lvt --w 1 --l 4 --nf 4 --pattern ABBA --dummies 1 --ring ptap
+    Pair(dev="nfet_01v8_lvt", w=1, l=4, nf=4, pattern="ABBA", dummies=1, ring="ptap").place(cell)
+
+The command writes the GDS, the SPICE fragment, the audit report and the gradient figure under
+`build/primitives/pair/`. A parameter that the kit's models or the pattern cannot take stops it with an error, and
+then nothing is written. `make benchmark` times the drawing of this pair.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `fiemo/` | the Python package: kit rules, device drawing, primitives, audit, ngspice runner, command line |
+| `designs/primitives/` | the parameters of the signed-off primitive cells and the ring list of each |
+| `benches/primitives/` | the mismatch testbench |
+| `signoff/` | sign-off configurations, the locked specification and the pending list |
+| `tests/` | pytest, with `cases/` for inputs written here |
+| `doc/` | primitive manual and design review table |
