@@ -77,6 +77,8 @@ Architecture findings
      - Covered now by ``tests/test_fragment.py::test_four_fingers_match_single_fingers``. It simulates a
        four-finger Pair fragment with one nf=1 line per finger at tt in ngspice, with ``wnflag=1`` set in
        fiemo's runner, and holds its drain current within 1 % of four times that of one single finger.
+       The command-line example runs end to end in ``tests/test_pair.py::test_command_writes_the_four_files``,
+       and the same pair is signed off as pair_nfet by ``signoff run signoff/primitives.toml``.
    * - R7. Leakage worst case at the skew corners
      - An off pfet_01v8_lvt of 0.42/0.35 µm leaks 87 nA at ff, 50 °C and 213 nA at fs, 50 °C. Three such
        devices in the latch and buffers are enough to go past the 1 µA row.
