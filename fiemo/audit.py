@@ -518,19 +518,23 @@ def main(argv=None):
     except AuditError as error:
         text = f"AUDIT FAIL\nerror: {error}\n"
         print(text, end="", file=sys.stderr)
-        if args.report:
-            try:
-                Path(args.report).write_text(text)
-            except OSError as problem:
-                print(f"error: cannot write the report {args.report}: {problem.strerror or problem}", file=sys.stderr)
+        save(args.report, text)
         return 2
 
     text = report(result)
     print(text, end="")
-    if args.report:
-        try:
-            Path(args.report).write_text(text)
-        except OSError as error:
-            print(f"error: cannot write the report {args.report}: {error.strerror or error}", file=sys.stderr)
-            return 2
+    if not save(args.report, text):
+        return 2
     return 0 if result.ok else 1
+
+
+def save(path, text):
+    """Write the report where one was asked for; False when it cannot be written."""
+    if not path:
+        return True
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        print(f"error: cannot write the report {path}: {error.strerror or error}", file=sys.stderr)
+        return False
+    return True

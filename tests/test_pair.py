@@ -158,3 +158,42 @@ def test_command_refuses_and_writes_nothing(tmp_path, capsys, change):
     assert cli.main(["pair", *args, "--out", str(tmp_path)]) != 0
     assert list(tmp_path.iterdir()) == []
     assert "error" in capsys.readouterr().err
+
+
+def project(folder, ring_type):
+    design = folder / "designs" / "primitives"
+    design.mkdir(parents=True)
+    (design / "cells.toml").write_text('[[pair]]\nname = "pair_nfet"\ndev = "nfet_01v8_lvt"\nw = 1\nl = 4\nnf = 4\n')
+    (design / "pair_nfet.audit.toml").write_text(f'[[ring]]\ncell = "pair_nfet"\ntype = "{ring_type}"\nrail = "B"\n')
+
+
+def test_check_runs_signoff_after_a_clean_audit(tmp_path, monkeypatch):
+    project(tmp_path, "ptap")
+    monkeypatch.chdir(tmp_path)
+    calls = []
+    monkeypatch.setattr(cli.subprocess, "call", lambda command: calls.append(command) or 0)
+    assert cli.main(["build", "primitives"]) == 0
+    assert cli.main(["check", "primitives"]) == 0
+    assert calls == [["signoff", "run", "signoff/primitives.toml"]]
+
+
+def test_check_stops_before_signoff_when_the_audit_fails(tmp_path, monkeypatch):
+    project(tmp_path, "nwell")
+    monkeypatch.chdir(tmp_path)
+    calls = []
+    monkeypatch.setattr(cli.subprocess, "call", lambda command: calls.append(command) or 0)
+    assert cli.main(["build", "primitives"]) == 1
+    assert cli.main(["check", "primitives"]) == 1
+    assert calls == []
+
+
+def test_check_fails_when_nothing_was_built(tmp_path, monkeypatch):
+    project(tmp_path, "ptap")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.subprocess, "call", lambda command: 0)
+    assert cli.main(["check", "primitives"]) != 0
+
+
+def test_build_of_a_missing_design_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", "primitives"]) == 2
