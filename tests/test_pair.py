@@ -167,24 +167,20 @@ def project(folder, ring_type):
     (design / "pair_nfet.audit.toml").write_text(f'[[ring]]\ncell = "pair_nfet"\ntype = "{ring_type}"\nrail = "B"\n')
 
 
-def test_check_runs_signoff_after_a_clean_audit(tmp_path, monkeypatch):
-    project(tmp_path, "ptap")
-    monkeypatch.chdir(tmp_path)
+def build_and_check(folder, monkeypatch, ring_type):
+    project(folder, ring_type)
+    monkeypatch.chdir(folder)
     calls = []
     monkeypatch.setattr(cli.subprocess, "call", lambda command: calls.append(command) or 0)
-    assert cli.main(["build", "primitives"]) == 0
-    assert cli.main(["check", "primitives"]) == 0
-    assert calls == [["signoff", "run", "signoff/primitives.toml"]]
+    return cli.main(["build", "primitives"]), cli.main(["check", "primitives"]), calls
+
+
+def test_check_runs_signoff_after_a_clean_audit(tmp_path, monkeypatch):
+    assert build_and_check(tmp_path, monkeypatch, "ptap") == (0, 0, [["signoff", "run", "signoff/primitives.toml"]])
 
 
 def test_check_stops_before_signoff_when_the_audit_fails(tmp_path, monkeypatch):
-    project(tmp_path, "nwell")
-    monkeypatch.chdir(tmp_path)
-    calls = []
-    monkeypatch.setattr(cli.subprocess, "call", lambda command: calls.append(command) or 0)
-    assert cli.main(["build", "primitives"]) == 1
-    assert cli.main(["check", "primitives"]) == 1
-    assert calls == []
+    assert build_and_check(tmp_path, monkeypatch, "nwell") == (1, 1, [])
 
 
 def test_check_fails_when_nothing_was_built(tmp_path, monkeypatch):
