@@ -28,17 +28,22 @@ def pair_arguments(parser):
     parser.add_argument("--out", type=Path, default=BUILD / "primitives", help="parent of the cell's folder")
 
 
-def write_primitive(primitive, folder, rings):
-    """Draw into a fresh folder beside the target and move it in place only when everything is written."""
+def write_primitive(primitive, folder, audited=False):
+    """Draw into a fresh folder beside the target and move it in place only when everything is written.
+
+    With audited, the layout is also audited against the ring that the request asked for."""
     folder.parent.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+    result = None
     try:
         paths = primitive.write(scratch)
-        if rings is None and primitive.ring != "none":
-            rings = scratch / "rings.toml"
-            rings.write_text(rings_for(primitive))
-        result = audit.audit(paths["gds"], rings)
-        audit.write_report(result, scratch / "audit.txt")
+        if audited:
+            rings = None
+            if primitive.ring != "none":
+                rings = scratch / "rings.toml"
+                rings.write_text(rings_for(primitive))
+            result = audit.audit(paths["gds"], rings)
+            audit.write_report(result, scratch / "audit.txt")
         if folder.exists():
             shutil.rmtree(folder)
         scratch.rename(folder)
@@ -62,7 +67,7 @@ def command_pair(args):
         print(f"fiemo pair: error: {error}", file=sys.stderr)
         return 2
     folder = args.out / args.name
-    result = write_primitive(primitive, folder, None)
+    result = write_primitive(primitive, folder, audited=True)
     figure = primitive.gradient()
     print(f"wrote {folder}: {args.name}.gds, {args.name}.spice, audit.txt, gradient.json")
     print(f"gradient: centroid offset {figure['offset_x_um']} um in x, {figure['mismatch_x_mV']} mV at 1 mV/um")
@@ -87,13 +92,10 @@ def command_build(args):
     if not primitives:
         print(f"fiemo build: error: {source} lists no cell", file=sys.stderr)
         return 2
-    failed = 0
     for primitive in primitives:
-        rings = source.parent / f"{primitive.name}.audit.toml"
-        result = write_primitive(primitive, BUILD / args.design / primitive.name, rings)
-        print(f"{primitive.name}: {'AUDIT PASS' if result.ok else 'AUDIT FAIL'}")
-        failed += not result.ok
-    return 1 if failed else 0
+        write_primitive(primitive, BUILD / args.design / primitive.name)
+        print(f"{primitive.name}: wrote {BUILD / args.design / primitive.name}")
+    return 0
 
 
 def command_check(args):
@@ -108,9 +110,8 @@ def command_check(args):
     for name in names:
         gds = BUILD / args.design / name / f"{name}.gds"
         report = BUILD / args.design / name / "audit.txt"
-        code = audit.main([str(gds), "--rings", str(source.parent / f"{name}.audit.toml"), "--report", str(report)])
-        print(f"{name}: {report.read_text().splitlines()[0] if report.is_file() else 'AUDIT FAIL, no report'}")
-        failed += code != 0
+        print(f"{name}:")
+        failed += audit.main([str(gds), "--rings", str(source.parent / f"{name}.audit.toml"), "--report", str(report)]) != 0
     if failed or not names:
         print(f"fiemo check: the audit failed on {failed} of {len(names)} cells; signoff was not run", file=sys.stderr)
         return 1
@@ -121,7 +122,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="fiemo", description="Matched layout primitives for SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
     pair_arguments(commands.add_parser("pair", help="draw a matched pair"))
-    build = commands.add_parser("build", help="draw every cell of a design under build/")
+    build = commands.add_parser("build", help="draw every cell of a design under build/; fiemo check audits them")
     build.add_argument("design", help="a folder under designs/, such as primitives")
     check = commands.add_parser("check", help="audit the built cells, then run signoff")
     check.add_argument("design")

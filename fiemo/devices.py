@@ -9,7 +9,8 @@ CONTACT = rule("licon.1")
 MCON = rule("ct.1")
 VIA = rule("via.1a")
 M1_STRIP = up(VIA + 2 * rule("via.4a"))            # carries a via on its axis
-MIN_PITCH = up(M1_STRIP + nm(0.22))                # two met1 strips side by side, with room for poly pads
+GATE_PAD = up(CONTACT + 2 * rule("licon.8"))
+MIN_PITCH = max(GATE_PAD + rule("poly.2"), M1_STRIP + rule("m1.2"))
 # Strip widths are whole multiples of two grid steps, so that a contact centred in a strip is on the grid.
 INNER = up(CONTACT + 2 * rule("licon.11"), 2 * STEP)
 OUTER = up(rule("licon.11") + CONTACT + rule("licon.5c"), 2 * STEP)
@@ -131,12 +132,11 @@ def plan_row(fingers, w, l, dummies):
 class Row:
     """Draws a planned row: diffusion, gates, contacts to met1, and met2 buses for every net but the rail."""
 
-    def __init__(self, device, plan, below, above, rail):
+    def __init__(self, device, plan, below, above):
         self.device = device
         self.plan = plan
         self.below = below          # nets of the buses under the row, nearest first
         self.above = above          # nets of the buses over the gate contacts, nearest first
-        self.rail = rail
         self.pins = {}
         self.ties = []
 
@@ -171,7 +171,7 @@ class Row:
         # gates and their contacts
         contact_bottom = w + GATE_CONTACT_GAP
         contact_y = contact_bottom + CONTACT // 2
-        pad_width = max(l, up(CONTACT + 2 * rule("licon.8")))
+        pad_width = max(l, GATE_PAD)
         pad_bottom = contact_bottom - rule("licon.8a")
         pad_top = contact_bottom + CONTACT + rule("licon.8a")
         li_bottom, li_top = contact_bottom - nm(0.09), contact_bottom + CONTACT + nm(0.09)
@@ -270,8 +270,8 @@ class Ring:
             for side in sides:
                 canvas.box(layer, *side)
 
-        implant, enclosure = ("psdm", rule("nsd.5a")) if self.kind == "ptap" else ("nsdm", rule("nsd.5a"))
-        for x1, y1, x2, y2 in self.loop(outer, inner, enclosure):
+        implant = "psdm" if self.kind == "ptap" else "nsdm"
+        for x1, y1, x2, y2 in self.loop(outer, inner, rule("nsd.5a")):
             canvas.box(implant, x1, y1, x2, y2)
         if self.kind == "nwell":
             margin = rule("difftap.10")
@@ -297,7 +297,6 @@ class Ring:
             canvas.centred("mcon", centre[0], y, MCON, MCON)
             canvas.centred("mcon", centre[2], y, MCON, MCON)
         canvas.label("met1", self.rail, (outer[0] + outer[2]) // 2, centre[1])
-        return outer
 
     @staticmethod
     def loop(outer, inner, grow):

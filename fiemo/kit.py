@@ -36,56 +36,26 @@ PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
 # Each value in um, under the rule's name in the kit's rule set.
 RULES = {
-    "nwell.1": 0.84,       # nwell width
-    "nwell.2a": 1.27,      # nwell spacing
-    "difftap.1": 0.15,     # diff or tap width
-    "difftap.2": 0.42,     # transistor width
     "difftap.3": 0.27,     # diff or tap spacing
-    "difftap.8": 0.18,     # nwell enclosure of p-diffusion
-    "difftap.9": 0.34,     # n-diffusion to nwell
     "difftap.10": 0.18,    # nwell enclosure of n-tap
-    "difftap.11": 0.13,    # p-tap to nwell
-    "poly.1a": 0.15,       # poly width
     "poly.2": 0.21,        # poly spacing
-    "poly.4": 0.075,       # poly to diffusion
-    "poly.7": 0.25,        # diffusion extension beyond the gate
     "poly.8": 0.13,        # poly extension beyond the gate
     "licon.1": 0.17,       # contact size
     "licon.2": 0.17,       # contact spacing
-    "licon.5a": 0.04,      # diffusion enclosure of contact
     "licon.5c": 0.06,      # diffusion enclosure of contact, one direction
     "licon.7": 0.12,       # tap enclosure of contact, one direction
     "licon.8": 0.05,       # poly enclosure of contact
     "licon.8a": 0.08,      # poly enclosure of contact, one direction
     "licon.11": 0.055,     # diffusion contact to gate
-    "licon.14": 0.19,      # poly contact to diffusion
     "licon.15": 0.1,       # npc enclosure of poly contact
-    "npc.1": 0.27,         # npc width
-    "npc.4": 0.09,         # npc to gate
-    "li.1": 0.17,          # li width
-    "li.3": 0.17,          # li spacing
     "li.5": 0.08,          # li enclosure of contact, two adjacent sides
-    "li.6": 0.0561,        # li area, um2
     "ct.1": 0.17,          # mcon size
     "ct.2": 0.19,          # mcon spacing
-    "m1.1": 0.14,          # met1 width
     "m1.2": 0.14,          # met1 spacing
-    "m1.4": 0.03,          # met1 enclosure of mcon
     "m1.5": 0.06,          # met1 enclosure of mcon, two adjacent sides
-    "m1.6": 0.083,         # met1 area, um2
     "via.1a": 0.15,        # via size
-    "via.2": 0.17,         # via spacing
     "via.4a": 0.055,       # met1 enclosure of via
-    "via.5a": 0.085,       # met1 enclosure of via, two adjacent sides
-    "m2.1": 0.14,          # met2 width
-    "m2.2": 0.14,          # met2 spacing
-    "m2.4": 0.055,         # met2 enclosure of via
-    "m2.5": 0.085,         # met2 enclosure of via, two adjacent sides
-    "m2.6": 0.0676,        # met2 area, um2
-    "nsd.1": 0.38,         # implant width
-    "nsd.2": 0.38,         # implant spacing
     "nsd.5a": 0.125,       # implant enclosure of diffusion
-    "lvtn.1a": 0.38,       # lvtn width
     "lvtn.4b": 0.18,       # lvtn enclosure of gate
 }
 

@@ -94,7 +94,7 @@ class Pair:
     def place(self, cell):
         """Draw into cell and return each port's pins as (layer, klayout.db.Box) on metal."""
         canvas = Canvas(cell)
-        row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"], rail="B")
+        row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"])
         row.draw(canvas)
         pins = {}
         for net, (layer, x, y) in row.pins.items():

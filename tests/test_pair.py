@@ -180,7 +180,7 @@ def test_check_runs_signoff_after_a_clean_audit(tmp_path, monkeypatch):
 
 
 def test_check_stops_before_signoff_when_the_audit_fails(tmp_path, monkeypatch):
-    assert build_and_check(tmp_path, monkeypatch, "nwell") == (1, 1, [])
+    assert build_and_check(tmp_path, monkeypatch, "nwell") == (0, 1, [])
 
 
 def test_check_fails_when_nothing_was_built(tmp_path, monkeypatch):
