@@ -26,7 +26,7 @@ check: build
 	$(FIEMO) check primitives
 
 benchmark: setup
-	$(VENV)/bin/python benchmarks/pair.py
+	$(VENV)/bin/python benchmarks/primitives.py
 
 study: setup
 	$(VENV)/bin/python study/kit_rings.py build/study/kit_rings study/kit_rings.txt

@@ -1,4 +1,5 @@
-"""Geometric audit of a layout: tap rings, their contacts and rails, and the ties of every gate."""
+"""Geometric audit of a layout: tap rings, their contacts and rails, the plates of MIM arrays, and the ties of every
+gate."""
 
 import argparse
 import dataclasses
@@ -11,6 +12,7 @@ import klayout.db as db
 from . import kit
 
 RING_KEYS = ("cell", "type", "rail")
+ARRAY_KEYS = ("cell", "rail")
 
 # implant that must cover the ring's tap, and whether the tap lies in nwell
 RING_TYPES = {
@@ -18,14 +20,17 @@ RING_TYPES = {
     "nwell": ("nsdm", True),
 }
 
-# conductors that each cut layer joins where it overlaps them
+# Conductors that each cut layer joins where it overlaps them. A via3 that lies on capm joins a MIM unit's top
+# plate to met4 and never the met3 of the bottom plate under it, so via3 is split into two cuts by where it lands.
 CUTS = {
     "licon": ("sd", "tap", "poly", "li"),
     "mcon": ("li", "met1"),
     "via": ("met1", "met2"),
     "via2": ("met2", "met3"),
+    "via3": ("met3", "met4"),
+    "via3 on capm": ("capm", "met4"),
 }
-CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3")
+CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3", "capm", "met4")
 
 # Longest stretch of a ring's centre line, corners included, that may lack a tap contact, in um. The reason for
 # the value is given in doc/primitives.md under Audit.
@@ -44,9 +49,15 @@ class Finding:
     rule: str
     place: tuple
     text: str
+    array: str = ""
 
     def line(self):
-        subject = f"ring {self.ring}" if self.ring else f"cell {self.cell}"
+        if self.ring:
+            subject = f"ring {self.ring}"
+        elif self.array:
+            subject = f"array {self.array}"
+        else:
+            subject = f"cell {self.cell}"
         return f"FAIL {self.rule} {subject} at ({self.place[0]:.3f}, {self.place[1]:.3f}) um: {self.text}"
 
 
@@ -66,24 +77,54 @@ class RingResult:
         return not self.findings
 
     def line(self):
-        where = f"({self.origin[0]:.3f}, {self.origin[1]:.3f}) um"
         stretch = "no stretch measured" if self.longest is None else f"longest stretch without a contact {self.longest:.3f} um"
-        state = "pass" if self.ok else f"{len(self.findings)} failed"
-        return f"ring {self.cell} ({self.type}, rail {self.rail}) at {where}: {state}, {stretch}"
+        return f"ring {self.cell} ({self.type}, rail {self.rail}) at {verdict(self)}, {stretch}"
+
+
+@dataclasses.dataclass
+class ArrayResult:
+    """One listed MIM array, checked at one placement of its cell."""
+    cell: str
+    rail: str
+    origin: tuple
+    units: int = 0
+    dummies: int = 0
+    findings: list = dataclasses.field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.findings
+
+    def line(self):
+        return (f"array {self.cell} (rail {self.rail}) at {verdict(self)}, {counted(self.units, 'unit')}, "
+                f"{counted(self.dummies, 'dummy', 'dummies')}")
+
+
+def verdict(checked):
+    """Where a listed cell was checked, and whether it passed."""
+    state = "pass" if checked.ok else f"{len(checked.findings)} failed"
+    return f"({checked.origin[0]:.3f}, {checked.origin[1]:.3f}) um: {state}"
+
+
+def counted(number, one, many=None):
+    return f"{number} {one if number == 1 else many or one + 's'}"
 
 
 @dataclasses.dataclass
 class Result:
+    """rings_required says that a list was given, which must then name a ring or an array."""
     gds: str
     top: str
     rings: list
     gates: int
     gate_findings: list
     rings_required: bool = True
+    arrays: list = dataclasses.field(default_factory=list)
 
     @property
     def failures(self):
-        return [finding for ring in self.rings for finding in ring.findings] + self.gate_findings
+        return ([finding for ring in self.rings for finding in ring.findings]
+                + [finding for array in self.arrays for finding in array.findings] + self.gate_findings)
 
     @property
     def worst(self):
@@ -101,11 +142,12 @@ class Result:
 
     @property
     def ok(self):
-        return (bool(self.rings) or not self.rings_required) and not self.failures
+        return (bool(self.rings) or bool(self.arrays) or not self.rings_required) and not self.failures
 
 
 def read_rings(path):
-    """The ring list: each entry names a cell, its ring type and the rail the ring must reach."""
+    """The ring list: each [[ring]] names a cell, its ring type and the rail the ring must reach, and each [[array]]
+    names a MIM array cell and the rail its dummy units must sit on. Returns the rings and the arrays."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
@@ -115,31 +157,42 @@ def read_rings(path):
     except ValueError as error:
         raise AuditError(f"the ring list {path} is not valid TOML: {error}") from None
 
-    extra = sorted(set(data) - {"ring"})
+    extra = sorted(set(data) - {"ring", "array"})
     if extra:
         raise AuditError(f"the ring list {path} has unknown keys {', '.join(extra)}")
-    entries = data.get("ring")
-    if not isinstance(entries, list) or not entries:
-        raise AuditError(f"the ring list {path} lists no [[ring]]")
+    for kind in ("ring", "array"):
+        if kind in data and (not isinstance(data[kind], list) or not data[kind]):
+            raise AuditError(f"the ring list {path} lists no [[{kind}]]")
+    if "ring" not in data and "array" not in data:
+        raise AuditError(f"the ring list {path} lists no [[ring]] and no [[array]]")
 
-    rings, cells = [], set()
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}, ring {number}"
-        if not isinstance(entry, dict):
-            raise AuditError(f"{where} is not a table")
-        unknown = sorted(set(entry) - set(RING_KEYS))
-        if unknown:
-            raise AuditError(f"{where} has unknown keys {', '.join(unknown)}")
-        for key in RING_KEYS:
-            if not isinstance(entry.get(key), str) or not entry[key]:
-                raise AuditError(f"{where} needs {key} as a non-empty string")
+    def ring_type(where, entry):
         if entry["type"] not in RING_TYPES:
             raise AuditError(f"{where} has type {entry['type']!r}; the types are {', '.join(RING_TYPES)}")
+
+    return entries_of(path, data, "ring", RING_KEYS, ring_type), entries_of(path, data, "array", ARRAY_KEYS)
+
+
+def entries_of(path, data, kind, keys, check=None):
+    """The [[kind]] entries of a list, each a table of non-empty strings under keys, each naming its own cell."""
+    entries, cells = [], set()
+    for number, entry in enumerate(data.get(kind, []), 1):
+        where = f"{path}, {kind} {number}"
+        if not isinstance(entry, dict):
+            raise AuditError(f"{where} is not a table")
+        unknown = sorted(set(entry) - set(keys))
+        if unknown:
+            raise AuditError(f"{where} has unknown keys {', '.join(unknown)}")
+        for key in keys:
+            if not isinstance(entry.get(key), str) or not entry[key]:
+                raise AuditError(f"{where} needs {key} as a non-empty string")
+        if check is not None:
+            check(where, entry)
         if entry["cell"] in cells:
             raise AuditError(f"{where} lists cell {entry['cell']} a second time")
         cells.add(entry["cell"])
-        rings.append(dict(entry))
-    return rings
+        entries.append(dict(entry))
+    return entries
 
 
 def read_layout(path, top=None):
@@ -172,12 +225,16 @@ class Flat:
         self.layout = layout
         self.top = top
         self.dbu = layout.dbu
-        self.conductor = {name: self.region(name).merged() for name in ("tap", "poly", "li", "met1", "met2", "met3")}
+        self.conductor = {name: self.region(name).merged()
+                          for name in ("tap", "poly", "li", "met1", "met2", "met3", "capm", "met4")}
         self.diff = self.region("diff").merged()
         # Gates cut the diffusion into source and drain pieces, so a shared diffusion does not join them.
         self.conductor["sd"] = self.diff - self.conductor["poly"]
-        self.cut = {name: self.region(name).merged() for name in CUTS}
-        self.texts = {name: db.Texts() for name in CONDUCTORS}
+        self.cut = {name: self.region(name).merged() for name in CUTS if name in kit.LAYERS}
+        via3 = self.cut["via3"]
+        self.cut["via3 on capm"] = via3.overlapping(self.conductor["capm"])
+        self.cut["via3"] = via3.not_overlapping(self.conductor["capm"])
+        self.texts = {name: db.Texts() for name in kit.LABELS}
         for name in kit.LABELS:
             for spec in (kit.LABELS[name], kit.PINS[name]):
                 index = layout.find_layer(*spec)
@@ -196,7 +253,7 @@ class Flat:
     def labels(self, net):
         found = set()
         for name, texts in self.texts.items():
-            if not texts.is_empty() and not net[name].is_empty():
+            if not texts.is_empty() and name in net and not net[name].is_empty():
                 found.update(text.string for text in texts.interacting(net[name]).each())
         return found
 
@@ -491,43 +548,130 @@ def check_gates(flat):
     return gates.count(), findings
 
 
+class Nets:
+    """Whole nets of the flattened layout, each traced once from the first conductor piece asked about."""
+
+    def __init__(self, flat):
+        self.flat = flat
+        self.traced = []
+        self.labelled = []
+        self.owner = {}
+
+    def of(self, layer, piece):
+        """The number of the net that holds the conductor piece on layer."""
+        key = (layer, piece.to_s())
+        if key not in self.owner:
+            seed = db.Region(piece)
+            for number, net in enumerate(self.traced):
+                if not net[layer].overlapping(seed).is_empty():
+                    self.owner[key] = number
+                    return number
+            net = self.flat.trace(layer, seed, lambda net: False)
+            number = len(self.traced)
+            self.traced.append(net)
+            self.labelled.append(self.flat.labels(net))
+            for name, region in net.items():
+                for each in region.each():
+                    self.owner[(name, each.to_s())] = number
+            self.owner.setdefault(key, number)
+        return self.owner[key]
+
+    def labels(self, number):
+        return self.labelled[number]
+
+
+def check_array(flat, nets, entry, cell, trans):
+    name, rail = entry["cell"], entry["rail"]
+    result = ArrayResult(name, rail, flat.um(trans.disp))
+
+    def fail(rule, place, text):
+        result.findings.append(Finding("", name, rule, place, text, name))
+
+    units = flat.region("capm", cell).transformed(trans).merged()
+    if units.is_empty():
+        fail("unit", result.origin, f"cell {name} has no MIM unit, as no capm lies under it")
+        return result
+
+    for unit in sorted(units.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        result.units += 1
+        place = flat.um(unit.bbox().center())
+        area = db.Region(unit)
+        top = nets.of("capm", next(flat.conductor["capm"].overlapping(area).each()))
+        bottoms = [nets.of("met3", piece) for piece in flat.conductor["met3"].overlapping(area).each()]
+
+        # plates and the pins they reach
+        top_labels = nets.labels(top)
+        bottom_labels = set().union(*(nets.labels(bottom) for bottom in bottoms))
+        if not bottoms:
+            fail("unit", place, "no met3 lies under the capm of this unit, so it has no bottom plate")
+        elif all(bottom == top for bottom in bottoms):
+            result.dummies += 1
+            if not top_labels:
+                fail("plate", place, "both plates of this dummy unit are on one net, which reaches no labelled pin")
+            elif rail not in top_labels:
+                fail("rail", place, f"both plates of this dummy unit are on one net, which carries "
+                                    f"{', '.join(sorted(top_labels))} and not the rail {rail}")
+            continue
+        if not top_labels:
+            fail("plate", place, f"the top plate of this unit reaches no labelled pin{beside('bottom', bottom_labels)}")
+        if bottoms and not all(nets.labels(bottom) for bottom in bottoms):
+            fail("plate", place, f"the bottom plate of this unit reaches no labelled pin{beside('top', top_labels)}")
+    return result
+
+
+def beside(plate, labels):
+    """What the unit's other plate reaches, for a finding on one plate."""
+    return f", while its {plate} plate reaches {', '.join(sorted(labels))}" if labels else ""
+
+
+def placed(layout, top, name):
+    """Placements of the named cell under top, or a text that says why there are none."""
+    if not layout.has_cell(name):
+        return None, [], f"the GDS has no cell {name}"
+    cell = layout.cell(name)
+    found = placements(layout, top, cell)
+    if not found:
+        return cell, [], f"cell {name} is not placed under {top.name}"
+    return cell, found, None
+
+
 def audit(gds_path, rings_path, top=None):
     """Check the listed rings and every gate of the layout; raises AuditError on input it cannot read.
 
     rings_path None says that no ring is required, as for a pair drawn with ring none; only gates are checked."""
-    entries = read_rings(rings_path) if rings_path is not None else []
+    ring_entries, array_entries = read_rings(rings_path) if rings_path is not None else ([], [])
     layout, top_cell = read_layout(gds_path, top)
     flat = Flat(layout, top_cell)
 
     rings = []
-    for entry in entries:
-        if not layout.has_cell(entry["cell"]):
-            missing = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
-            missing.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0),
-                                            f"the GDS has no cell {entry['cell']}"))
-            rings.append(missing)
-            continue
-        cell = layout.cell(entry["cell"])
-        found = placements(layout, top_cell, cell)
-        if not found:
-            missing = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
-            missing.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0),
-                                            f"cell {entry['cell']} is not placed under {top_cell.name}"))
-            rings.append(missing)
-            continue
+    for entry in ring_entries:
+        cell, found, missing = placed(layout, top_cell, entry["cell"])
+        if missing:
+            ring = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
+            ring.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0), missing))
+            rings.append(ring)
         rings.extend(check_ring(flat, entry, cell, trans) for trans in found)
 
+    arrays, nets = [], Nets(flat)
+    for entry in array_entries:
+        cell, found, missing = placed(layout, top_cell, entry["cell"])
+        if missing:
+            array = ArrayResult(entry["cell"], entry["rail"], (0.0, 0.0))
+            array.findings.append(Finding("", entry["cell"], "placed", (0.0, 0.0), missing, entry["cell"]))
+            arrays.append(array)
+        arrays.extend(check_array(flat, nets, entry, cell, trans) for trans in found)
+
     gates, gate_findings = check_gates(flat)
-    return Result(str(gds_path), top_cell.name, rings, gates, gate_findings, rings_path is not None)
+    return Result(str(gds_path), top_cell.name, rings, gates, gate_findings, rings_path is not None, arrays)
 
 
 def report(result):
     lines = ["AUDIT PASS" if result.ok else "AUDIT FAIL"]
     if not result.rings_required:
         lines.append("rings: none required")
-    for ring in result.rings:
-        lines.append(ring.line())
-        lines.extend(finding.line() for finding in ring.findings)
+    for checked in result.rings + result.arrays:
+        lines.append(checked.line())
+        lines.extend(finding.line() for finding in checked.findings)
     lines.extend(finding.line() for finding in result.gate_findings)
     lines.append(f"gates: {result.gates} checked, {len(result.gate_findings)} on a net of their own")
     if result.worst is not None:
@@ -542,9 +686,11 @@ def write_report(result, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fiemo audit", description="Check tap rings and gate ties on a GDS.")
+    parser = argparse.ArgumentParser(prog="fiemo audit",
+                                     description="Check tap rings, MIM array plates and gate ties on a GDS.")
     parser.add_argument("gds", help="layout to check")
-    parser.add_argument("--rings", required=True, help="TOML list of the rings that the layout must have")
+    parser.add_argument("--rings", required=True,
+                        help="TOML list of the rings and MIM arrays that the layout must have")
     parser.add_argument("--top", help="top cell, when the GDS has more than one")
     parser.add_argument("--report", help="file for the plain-text report")
     try:

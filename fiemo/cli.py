@@ -9,10 +9,14 @@ import tomllib
 from pathlib import Path
 
 from . import audit, kit
-from .pair import Pair, PrimitiveError
+from .caparray import CapArray
+from .mirror import Mirror
+from .pair import Pair
+from .primitive import PrimitiveError
 
 DESIGNS = Path("designs")
 BUILD = Path("build")
+KINDS = {"pair": Pair, "mirror": Mirror, "caparray": CapArray}
 
 
 def pair_arguments(parser):
@@ -24,25 +28,55 @@ def pair_arguments(parser):
     parser.add_argument("--pattern", default="ABBA", help="ABBA, ABAB, AABB or centroid")
     parser.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
     parser.add_argument("--ring", default=None, help="ptap, nwell or none (default: the device's own)")
-    parser.add_argument("--name", default="pair", help="cell name, and the folder under build/primitives")
+    common_arguments(parser, "pair")
+
+
+def mirror_arguments(parser):
+    parser.add_argument("--dev", required=True, help="device, such as pfet_01v8_lvt")
+    parser.add_argument("--l", type=float, required=True, help="finger length, um")
+    parser.add_argument("--w", type=float, default=1.0, help="finger width, um (default 1)")
+    parser.add_argument("--nf", type=int, default=2, help="fingers of one unit (default 2)")
+    parser.add_argument("--ratio", default="1:1", help="units of the reference and of each output, such as 1:1:4")
+    parser.add_argument("--pattern", default="centroid", help="centroid or interdigitated")
+    parser.add_argument("--rows", type=int, default=1, help="1 or 2")
+    parser.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
+    parser.add_argument("--ring", default=None, help="ptap, nwell or none (default: the device's own)")
+    parser.add_argument("--no-diode", dest="diode", action="store_false",
+                        help="leave the reference's gate on a port G of its own")
+    common_arguments(parser, "mirror")
+
+
+def caparray_arguments(parser):
+    parser.add_argument("--dev", default="cap_mim_m3_1", help="capacitor device (default cap_mim_m3_1)")
+    parser.add_argument("--units", type=int, default=8, help="active units (default 8)")
+    parser.add_argument("--split", default="1:1", help="units of each group, such as 1, 1:1 or 1:3 (default 1:1)")
+    parser.add_argument("--shield", default="met2", help="layer of the plane under the array, met1 or met2 (default met2)")
+    parser.add_argument("--unit", type=float, default=5.0, help="side of one square unit, um (default 5)")
+    parser.add_argument("--dummies", type=int, default=1, help="rings of dummy units round the array (default 1)")
+    common_arguments(parser, "caparray")
+
+
+def common_arguments(parser, name):
+    parser.add_argument("--name", default=name, help="cell name, and the folder under build/primitives")
     parser.add_argument("--out", type=Path, default=BUILD / "primitives", help="parent of the cell's folder")
 
 
 def write_primitive(primitive, folder, audited=False):
     """Draw into a fresh folder beside the target and move it in place only when everything is written.
 
-    With audited, the layout is also audited against the ring that the request asked for."""
+    With audited, the layout is also audited against the list of what the request asked for."""
     folder.parent.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
     result = None
     try:
         paths = primitive.write(scratch)
         if audited:
-            rings = None
-            if primitive.ring != "none":
-                rings = scratch / "rings.toml"
-                rings.write_text(rings_for(primitive))
-            result = audit.audit(paths["gds"], rings)
+            listed = None
+            text = audit_list(primitive)
+            if text:
+                listed = scratch / "audit.toml"
+                listed.write_text(text)
+            result = audit.audit(paths["gds"], listed)
             audit.write_report(result, scratch / "audit.txt")
         if folder.exists():
             shutil.rmtree(folder)
@@ -53,26 +87,49 @@ def write_primitive(primitive, folder, audited=False):
     return result
 
 
-def rings_for(primitive):
-    """The ring list that a command-line request asks for, written beside what it drew."""
+def audit_list(primitive):
+    """What the audit must find in a primitive drawn on request, written beside it: its ring, or its dummy units."""
+    if isinstance(primitive, CapArray):
+        return (f"# {primitive.name}: the dummy units that the command drew\n\n"
+                f"[[array]]\ncell = \"{primitive.name}\"\nrail = \"SHIELD\"\n")
+    if primitive.ring == "none":
+        return None
     return (f"# {primitive.name}: the ring that the command asked for\n\n"
             f"[[ring]]\ncell = \"{primitive.name}\"\ntype = \"{primitive.ring}\"\nrail = \"B\"\n")
 
 
-def command_pair(args):
+def command_primitive(args):
+    """Draw one primitive from the command line, with its audit report."""
+    kind = KINDS[args.command]
+    values = {key: value for key, value in vars(args).items() if key not in ("command", "out")}
     try:
-        primitive = Pair(dev=args.dev, w=args.w, l=args.l, nf=args.nf, ratio=args.ratio, pattern=args.pattern,
-                         dummies=args.dummies, ring=args.ring or kit.device(args.dev).ring, name=args.name)
+        primitive = kind(**values)
     except (PrimitiveError, kit.KitError) as error:
-        print(f"fiemo pair: error: {error}", file=sys.stderr)
+        print(f"fiemo {args.command}: error: {error}", file=sys.stderr)
         return 2
     folder = args.out / args.name
     result = write_primitive(primitive, folder, audited=True)
-    figure = primitive.gradient()
     print(f"wrote {folder}: {args.name}.gds, {args.name}.spice, audit.txt, gradient.json")
-    print(f"gradient: centroid offset {figure['offset_x_um']} um in x, {figure['mismatch_x_mV']} mV at 1 mV/um")
+    for line in summary(primitive.gradient()):
+        print(f"gradient: {line}")
     print(("AUDIT PASS" if result.ok else "AUDIT FAIL") + f", report in {folder / 'audit.txt'}")
     return 0 if result.ok else 1
+
+
+def summary(figure):
+    """The gradient figure's main numbers, a line each."""
+    if "split" in figure:
+        if figure["offset_x_um"] is None:
+            return [figure["note"]]
+        return [f"centroid offset {figure['offset_x_um']} um in x and {figure['offset_y_um']} um in y, ratio error "
+                f"{figure['ratio_error_x_pct']} % and {figure['ratio_error_y_pct']} % at "
+                f"{figure['gradient_pct_per_um']:g} %/um"]
+    if "outputs" in figure:
+        return [f"{output} centroid offset {item['offset_x_um']} um in x and {item['offset_y_um']} um in y, "
+                f"ratio error {item['ratio_error_x_pct']} % and {item['ratio_error_y_pct']} % at "
+                f"{figure['gradient_mV_per_um']:g} mV/um" for output, item in figure["outputs"].items()]
+    return [f"centroid offset {figure['offset_x_um']} um in x, {figure['mismatch_x_mV']} mV at "
+            f"{figure['gradient_mV_per_um']:g} mV/um"]
 
 
 def cells(design):
@@ -85,7 +142,7 @@ def cells(design):
 def command_build(args):
     try:
         source, table = cells(args.design)
-        primitives = [Pair(**entry) for entry in table.get("pair", [])]
+        primitives = [KINDS[kind](**entry) for kind in KINDS for entry in table.get(kind, [])]
     except (OSError, ValueError, TypeError) as error:
         print(f"fiemo build: error: {error}", file=sys.stderr)
         return 2
@@ -105,7 +162,7 @@ def command_check(args):
     except (OSError, ValueError) as error:
         print(f"fiemo check: error: {error}", file=sys.stderr)
         return 2
-    names = [entry.get("name") for entry in table.get("pair", [])]
+    names = [entry.get("name") for kind in KINDS for entry in table.get(kind, [])]
     failed = 0
     for name in names:
         gds = BUILD / args.design / name / f"{name}.gds"
@@ -122,17 +179,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="fiemo", description="Matched layout primitives for SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
     pair_arguments(commands.add_parser("pair", help="draw a matched pair"))
+    mirror_arguments(commands.add_parser("mirror", help="draw a ratioed current mirror"))
+    caparray_arguments(commands.add_parser("caparray", help="draw a MIM capacitor array"))
     build = commands.add_parser("build", help="draw every cell of a design under build/; fiemo check audits them")
     build.add_argument("design", help="a folder under designs/, such as primitives")
     check = commands.add_parser("check", help="audit the built cells, then run signoff")
     check.add_argument("design")
-    commands.add_parser("audit", help="check rings and gates on a GDS", add_help=False)
+    commands.add_parser("audit", help="check rings, MIM array plates and gate ties on a GDS", add_help=False)
     args, rest = parser.parse_known_args(argv)
     if args.command == "audit":
         return audit.main(rest)
     if rest:
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
-    return {"pair": command_pair, "build": command_build, "check": command_check}[args.command](args)
+    if args.command in KINDS:
+        return command_primitive(args)
+    return {"build": command_build, "check": command_check}[args.command](args)
 
 
 if __name__ == "__main__":

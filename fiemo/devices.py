@@ -88,8 +88,9 @@ def orient(devices, source, drains, gates):
     return best[1]
 
 
-def plan_row(fingers, w, l, dummies):
-    """Place the fingers and the dummy groups at each end along x. Dummies are islands of their own."""
+def plan_row(fingers, w, l, dummies, apart=()):
+    """Place the fingers and the dummy groups at each end along x. Dummies are islands of their own, and so is
+    each finger whose index is in apart."""
     inner = max(INNER, up(MIN_PITCH - l, 2 * STEP))
     rail = "dummy"
     placed, strips, islands = [], [], []
@@ -110,8 +111,8 @@ def plan_row(fingers, w, l, dummies):
         return x + BREAK
 
     groups, current = [], []
-    for finger in fingers:
-        if current and finger.left != current[-1].right:
+    for number, finger in enumerate(fingers):
+        if current and (finger.left != current[-1].right or number in apart or number - 1 in apart):
             groups.append(current)
             current = []
         current.append(finger)

@@ -29,10 +29,11 @@ def down(value, step=STEP):
 
 
 class Canvas:
-    """A klayout cell with the kit's layers, drawn in database units."""
+    """A klayout cell with the kit's layers, drawn in database units through an optional placement."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, trans=None):
         self.cell = cell
+        self.trans = trans or db.Trans()
         self.layout = cell.layout()
         if abs(self.layout.dbu - kit.DBU) > 1e-12:
             raise ValueError(f"the layout's database unit must be {kit.DBU} um, not {self.layout.dbu}")
@@ -41,7 +42,7 @@ class Canvas:
     def box(self, layer, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise ValueError(f"empty {layer} box {left} {bottom} {right} {top}")
-        box = db.Box(left, bottom, right, top)
+        box = db.Box(left, bottom, right, top).transformed(self.trans)
         self.cell.shapes(self.index[layer]).insert(box)
         return box
 
@@ -52,6 +53,8 @@ class Canvas:
         """Text on the layer's label purpose and a small pin box under it, as the kit's tools read ports."""
         label = self.layout.layer(*kit.LABELS[layer])
         pin = self.layout.layer(*kit.PINS[layer])
+        point = self.trans * db.Point(x, y)
+        x, y = point.x, point.y
         self.cell.shapes(label).insert(db.Text(text, db.Trans(x, y)))
         half = nm(0.07)
         self.cell.shapes(pin).insert(db.Box(x - half, y - half, x + half, y + half))

@@ -22,6 +22,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -31,8 +33,8 @@ LAYERS = {
 }
 
 # text and pin purposes for the routing layers
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # Each value in um, under the rule's name in the kit's rule set.
 RULES = {
@@ -57,6 +59,23 @@ RULES = {
     "via.4a": 0.055,       # met1 enclosure of via
     "nsd.5a": 0.125,       # implant enclosure of diffusion
     "lvtn.4b": 0.18,       # lvtn enclosure of gate
+    "m2.5": 0.085,         # met2 enclosure of via, two adjacent sides
+    "via2.1a": 0.2,        # via2 size
+    "via2.5": 0.085,       # met2 enclosure of via2, two adjacent sides
+    "m3.2": 0.3,           # met3 spacing
+    "m3.4": 0.065,         # met3 enclosure of via2
+    "via3.1": 0.2,         # via3 size
+    "via3.2": 0.2,         # via3 spacing
+    "via3.5": 0.09,        # met3 enclosure of via3, two adjacent sides
+    "m4.2": 0.3,           # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "capm.1": 1.0,         # capm width
+    "capm.2b": 1.2,        # spacing of bottom plates, each capm grown by capm.3
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm to via3 outside it
+    "capm.6": 20.0,        # capm length and width
+    "capm.8": 0.1,         # capm to via2, in Magic's rules
 }
 
 # Gaps that are wider than a single rule, because they are sums of rules in the drawing.

@@ -1,22 +1,15 @@
 """Pair: two matched devices A and B with a common source, drawn as one row."""
 
 import dataclasses
-import json
 import re
-from pathlib import Path
-
-import klayout.db as db
 
 from . import kit
 from .devices import Canvas, Ring, Row, nm, orient, plan_row, ring_inner
+from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, row_fragment, whole, write_views
 
 PATTERNS = ("ABBA", "ABAB", "AABB", "centroid")
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
 GRADIENT = 1.0  # mV/um
-
-
-class PrimitiveError(ValueError):
-    """Parameters that do not describe a drawable primitive."""
 
 
 def parse_ratio(text):
@@ -65,27 +58,19 @@ class Pair:
     ratio: str = "1:1"
     pattern: str = "ABBA"
     dummies: int = 1
-    ring: str = "ptap"
+    ring: str = None
     name: str = "pair"
 
     def __post_init__(self):
         self.device = kit.device(self.dev)
         self.device.check(self.w, self.l)
-        if not isinstance(self.nf, int) or isinstance(self.nf, bool) or self.nf < 1:
-            raise PrimitiveError(f"nf must be a whole number of fingers of at least 1, not {self.nf!r}")
-        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
-            raise PrimitiveError(f"dummies must be a whole number of at least 0, not {self.dummies!r}")
+        whole(self.nf, "nf", 1)
+        whole(self.dummies, "dummies", 0)
         units_a, units_b = parse_ratio(self.ratio)
         self.count_a, self.count_b = units_a * self.nf, units_b * self.nf
         self.order = sequence(self.pattern, self.count_a, self.count_b)
-        if self.ring not in ("ptap", "nwell", "none"):
-            raise PrimitiveError(f"ring must be ptap, nwell or none, not {self.ring!r}")
-        if self.ring != "none" and self.ring != self.device.ring:
-            raise PrimitiveError(f"{self.dev} sits in a {self.device.ring} ring, not {self.ring}")
-        if self.ring == "none" and (self.dummies or self.device.polarity == "p"):
-            raise PrimitiveError("ring none is only for nfets without dummies, which then have nothing to tie to and no well")
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.name):
-            raise PrimitiveError(f"name must be a plain cell name, not {self.name!r}")
+        self.ring = ring_for(self.device, self.ring, self.dummies)
+        cell_name(self.name)
         fingers = orient(list(self.order), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"})
         self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies)
 
@@ -96,56 +81,24 @@ class Pair:
         canvas = Canvas(cell)
         row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"])
         row.draw(canvas)
-        pins = {}
         for net, (layer, x, y) in row.pins.items():
             canvas.label(layer, net, x, y)
         if self.ring != "none":
             inner = ring_inner(row.extent)
             Ring(self.ring, "B").draw(canvas, inner)
             row.reach(canvas, inner)
-        for net in PORTS:
-            pins[net] = [(layer, shape.bbox()) for layer, shape in self._net_shapes(cell, net)]
-        return pins
-
-    def _net_shapes(self, cell, net):
-        layout = cell.layout()
-        found = []
-        for layer in ("met1", "met2"):
-            index = layout.layer(*kit.LAYERS[layer])
-            label = layout.layer(*kit.LABELS[layer])
-            texts = [shape.text for shape in cell.shapes(label).each() if shape.is_text() and shape.text.string == net]
-            for text in texts:
-                point = db.Box(text.trans.disp, text.trans.disp)
-                for shape in cell.shapes(index).each_touching(point):
-                    found.append((layer, shape))
-        return found
+        return pins(cell, PORTS)
 
     def layout(self):
-        layout = db.Layout()
-        layout.dbu = kit.DBU
-        cell = layout.create_cell(self.name)
-        pins = self.place(cell)
-        return layout, cell, pins
+        layout, cell = new_layout(self.name)
+        return layout, cell, self.place(cell)
 
     # netlist
 
     def fragment(self):
         """One line a finger with nf=1 and the finger's own w and l, dummies shorted to the rail."""
-        lines = [f"* {self.name}: netlist fragment written by fiemo's Pair",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        counts = {}
         size = f"w={self.w:g} l={self.l:g} nf=1"
-        for finger in self.plan.fingers:
-            key = "D" if finger.dummy else finger.device
-            counts[key] = counts.get(key, 0) + 1
-            if finger.dummy:
-                nets = "B B B B"
-            else:
-                drain = finger.left if finger.left != "S" else finger.right
-                nets = f"{drain} {finger.gate} S B"
-            lines.append(f"X{key}{counts[key]} {nets} {self.device.model} {size}")
-        lines.append(".ends")
-        return "\n".join(lines) + "\n"
+        return row_fragment("Pair", self.name, PORTS, [self.plan.fingers], self.device.model, size)
 
     # gradient
 
@@ -170,17 +123,6 @@ class Pair:
 
     # files
 
-    def write(self, folder, rings=None):
-        """GDS, fragment, gradient figure and ring list under folder; the audit report is written by the caller."""
-        folder = Path(folder)
-        layout, cell, _pins = self.layout()
-        folder.mkdir(parents=True, exist_ok=True)
-        paths = {
-            "gds": folder / f"{self.name}.gds",
-            "spice": folder / f"{self.name}.spice",
-            "gradient": folder / "gradient.json",
-        }
-        layout.write(str(paths["gds"]))
-        paths["spice"].write_text(self.fragment())
-        paths["gradient"].write_text(json.dumps(self.gradient(), indent=2) + "\n")
-        return paths
+    def write(self, folder):
+        """GDS, fragment and gradient figure under folder; the audit report is written by the caller."""
+        return write_views(self, folder)

@@ -140,7 +140,8 @@ def test_pair_without_ring_has_its_gates_audited(tmp_path):
 def test_command_writes_the_four_files(tmp_path, capsys):
     assert cli.main(["pair", *README_ARGS, "--out", str(tmp_path)]) == 0
     folder = tmp_path / "pair"
-    assert sorted(path.name for path in folder.iterdir()) == ["audit.txt", "gradient.json", "pair.gds", "pair.spice", "rings.toml"]
+    assert sorted(path.name for path in folder.iterdir()) == ["audit.toml", "audit.txt", "gradient.json", "pair.gds",
+                                                               "pair.spice"]
     assert (folder / "audit.txt").read_text().startswith("AUDIT PASS")
     assert json.loads((folder / "gradient.json").read_text())["offset_x_um"] == 0
     assert "AUDIT PASS" in capsys.readouterr().out

@@ -6,8 +6,9 @@ ring, draws itself into a KLayout cell and writes the SPICE fragment of the same
 the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter at 1.0 V with a Verilog period
 counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
 
-This release holds the Pair primitive. It is drawn in six configurations, audited for its ring and gate ties, and
-signed off by `signoff/primitives.toml`. The manual is `doc/primitives.md`, and the design review findings with
+This release holds the three primitives of the specification, Pair, Mirror and CapArray. They are drawn in twelve
+configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
+`signoff/primitives.toml`. The manual is `doc/primitives.md`, and the design review findings with
 their coverage are in `doc/design_review.rst`.
 
 ## Getting started
@@ -25,24 +26,31 @@ the `signoff` command, which is the project's sign-off tool and is not packaged 
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still on the pending list.
 `.ci/run` runs both commands and prints `signoff/pending`.
 
-## Drawing a pair
+## Drawing a primitive
 
 The command line and Python take the same parameters.
 
     fiemo pair --dev nfet_01v8_lvt --w 1 --l 4 --nf 4 --pattern ABBA --dummies 1 --ring ptap
     Pair(dev="nfet_01v8_lvt", w=1, l=4, nf=4, pattern="ABBA", dummies=1, ring="ptap").place(cell)
 
-The command writes the GDS, the SPICE fragment, the audit report and the gradient figure under
-`build/primitives/pair/`. A parameter that the kit's models or the pattern cannot take stops it with an error, and
-then nothing is written. `make benchmark` times the drawing of this pair.
+    fiemo mirror --dev pfet_01v8_lvt --l 2 --ratio 1:1:4 --pattern centroid --ring nwell
+    Mirror(dev="pfet_01v8_lvt", l=2, ratio="1:1:4", pattern="centroid", ring="nwell").place(cell)
+
+    fiemo caparray --dev cap_mim_m3_1 --units 8 --split 1:1 --shield met2
+    CapArray(dev="cap_mim_m3_1", units=8, split="1:1", shield="met2").place(cell)
+
+Each command writes the GDS, the SPICE fragment, the audit list and report and the gradient figure under
+`build/primitives/NAME/`, where NAME is `pair`, `mirror` or `caparray` unless `--name` gives another. A parameter
+that the kit's models or the pattern cannot take stops it with an error, and then nothing is written.
+`make benchmark` times the drawing of these three.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `fiemo/` | the Python package: kit rules, device drawing, primitives, audit, ngspice runner, command line |
-| `designs/primitives/` | the parameters of the signed-off primitive cells and the ring list of each |
-| `benches/primitives/` | the mismatch testbench |
+| `designs/primitives/` | the parameters of the signed-off primitive cells and the audit list of each |
+| `benches/primitives/` | the testbenches of pair mismatch, mirror ratio and capacitor ratio |
 | `signoff/` | sign-off configurations, the locked specification and the pending list |
 | `tests/` | pytest, with `cases/` for inputs written here |
 | `study/` | measurements behind the manual's figures, run with `make study` |
