@@ -2,6 +2,8 @@
 
 import dataclasses
 
+import klayout.db as db
+
 from . import kit
 from .geometry import STEP, Canvas, column, down, nm, rule, up
 
@@ -240,13 +242,17 @@ class Row:
             canvas.box("li", *strap)
             self.ties.append((strap, outward))
 
-    def reach(self, canvas, inner):
-        """Run each dummy strap out into the ring's li, whose hole is inner."""
-        for (left, bottom, right, top), outward in self.ties:
+    def reach(self, canvas, inner, trans=None):
+        """Run each dummy strap out into the ring's li, whose hole is inner, for the row drawn through trans."""
+        trans = trans or db.Trans()
+        for strap, outward in self.ties:
+            box = db.Box(*strap).transformed(trans)
+            if trans.angle == 2:
+                outward = -outward
             if outward < 0:
-                canvas.box("li", inner[0] - RING // 2, bottom, left, top)
+                canvas.box("li", inner[0] - RING // 2, box.bottom, box.left, box.top)
             else:
-                canvas.box("li", right, bottom, inner[2] + RING // 2, top)
+                canvas.box("li", box.right, box.bottom, inner[2] + RING // 2, box.top)
 
 
 class Ring:

@@ -9,7 +9,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from . import kit
-from .devices import BUS, M1_STRIP, RING, VIA, Canvas, Finger, Ring, Row, orient, plan_row, ring_inner
+from .devices import BUS, M1_STRIP, VIA, Canvas, Finger, Ring, Row, orient, plan_row, ring_inner
 from .geometry import nm, rule
 from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, row_fragment, whole, write_views
 
@@ -180,21 +180,8 @@ class Mirror:
             inner = ring_inner(extent)
             Ring(self.ring, "B").draw(canvas, inner)
             for trans, row in drawn:
-                self.reach(canvas, trans, row, inner)
+                row.reach(canvas, inner, trans)
         return pins(cell, self.ports)
-
-    @staticmethod
-    def reach(canvas, trans, row, inner):
-        """Run each dummy strap of a placed row out into the ring's li."""
-        half = RING // 2
-        for strap, outward in row.ties:
-            box = db.Box(*strap).transformed(trans)
-            if trans.angle == 2:
-                outward = -outward
-            if outward < 0:
-                canvas.box("li", inner[0] - half, box.bottom, box.left, box.top)
-            else:
-                canvas.box("li", box.right, box.bottom, inner[2] + half, box.top)
 
     def layout(self):
         layout, cell = new_layout(self.name)
