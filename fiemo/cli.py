@@ -50,7 +50,8 @@ def caparray_arguments(parser):
     parser.add_argument("--dev", default="cap_mim_m3_1", help="capacitor device (default cap_mim_m3_1)")
     parser.add_argument("--units", type=int, default=8, help="active units (default 8)")
     parser.add_argument("--split", default="1:1", help="units of each group, such as 1, 1:1 or 1:3 (default 1:1)")
-    parser.add_argument("--shield", default="met2", help="layer of the plane under the array, met1 or met2 (default met2)")
+    parser.add_argument("--shield", default="met2",
+                        help="layer of the plane under the array, met1 or met2 (default met2)")
     parser.add_argument("--unit", type=float, default=5.0, help="side of one square unit, um (default 5)")
     parser.add_argument("--dummies", type=int, default=1, help="rings of dummy units round the array (default 1)")
     common_arguments(parser, "caparray")
@@ -136,7 +137,11 @@ def cells(design):
     source = DESIGNS / design / "cells.toml"
     if not source.is_file():
         raise FileNotFoundError(f"{source} does not exist")
-    return source, tomllib.loads(source.read_text())
+    table = tomllib.loads(source.read_text())
+    unknown = sorted(set(table) - set(KINDS))
+    if unknown:
+        raise ValueError(f"{source} has tables {', '.join(unknown)}; the kinds are {', '.join(KINDS)}")
+    return source, table
 
 
 def command_build(args):

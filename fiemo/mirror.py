@@ -214,7 +214,9 @@ class Mirror:
         threshold gradient of 1 mV/um in x or in y."""
         centre = self.centroids()
         reference = centre["REF"]
-        rows = [self.order] if self.rows == 1 else [self.order, self.order[::-1] if self.pattern == "centroid" else self.order]
+        rows = [self.order]
+        if self.rows == 2:
+            rows.append(self.order[::-1] if self.pattern == "centroid" else self.order)
         outputs = {}
         for number, output in enumerate(self.outputs, 1):
             offset = [centre[output][axis] - reference[axis] for axis in (0, 1)]

@@ -194,3 +194,13 @@ def test_check_fails_when_nothing_was_built(tmp_path, monkeypatch):
 def test_build_of_a_missing_design_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["build", "primitives"]) == 2
+
+
+def test_build_of_a_design_with_an_unknown_kind_fails(tmp_path, monkeypatch, capsys):
+    project(tmp_path, "ptap")
+    with (tmp_path / "designs" / "primitives" / "cells.toml").open("a") as handle:
+        handle.write('\n[[capacitor]]\nname = "c"\n')
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", "primitives"]) == 2
+    assert "capacitor" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
