@@ -3,6 +3,7 @@ import pytest
 
 from cases import mim, ringed
 from fiemo import audit, kit
+from fiemo.caparray import CapArray
 
 UNITS = mim.COLUMNS * mim.ROWS
 DUMMIES = UNITS - len(mim.ACTIVE)
@@ -276,8 +277,6 @@ README_ARRAY = dict(dev="cap_mim_m3_1", units=8, split="1:1", shield="met2")
 
 
 def written_caparray(folder):
-    from fiemo.caparray import CapArray
-
     gds = CapArray(**README_ARRAY).write(folder)["gds"]
     listed = mim.list_toml(folder / "audit.toml", [("caparray", "SHIELD")])
     return gds, listed
