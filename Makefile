@@ -10,20 +10,22 @@ $(VENV)/installed: pyproject.toml scripts/setup.sh
 	scripts/setup.sh
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,design]'
 	touch $@
 
 build: setup
 	$(FIEMO) build primitives
+	$(FIEMO) build tsense
 
-# The primitives have no LEF or symbol; the converter's views are copied here once it is assembled.
+# No cell has a LEF or symbol yet; the converter's views are copied here once it is assembled.
 views: build
 
 test: build
 	$(VENV)/bin/pytest -q
 
+# Both designs are checked whatever the first one gives, and the target fails when either fails.
 check: build
-	$(FIEMO) check primitives
+	status=0; $(FIEMO) check primitives || status=1; $(FIEMO) check tsense || status=1; exit $$status
 
 benchmark: setup
 	$(VENV)/bin/python benchmarks/primitives.py

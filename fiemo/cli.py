@@ -1,6 +1,7 @@
 """fiemo's command line: the same calls as the Python classes."""
 
 import argparse
+import importlib
 import shutil
 import subprocess
 import sys
@@ -28,6 +29,8 @@ def pair_arguments(parser):
     parser.add_argument("--pattern", default="ABBA", help="ABBA, ABAB, AABB or centroid")
     parser.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
     parser.add_argument("--ring", default=None, help="ptap, nwell or none (default: the device's own)")
+    parser.add_argument("--common", default="source",
+                        help="the terminal that A and B share: source, or gate for a self-cascode (default source)")
     common_arguments(parser, "pair")
 
 
@@ -145,6 +148,8 @@ def cells(design):
 
 
 def command_build(args):
+    if (DESIGNS / args.design / "build.py").is_file():
+        return build_block(args.design)
     try:
         source, table = cells(args.design)
         primitives = [KINDS[kind](**entry) for kind in KINDS for entry in table.get(kind, [])]
@@ -160,24 +165,53 @@ def command_build(args):
     return 0
 
 
-def command_check(args):
-    """The audit of every built cell against its ring list, then signoff on the whole configuration."""
+def block(design):
+    """The build module of a block under designs/, such as designs/tsense/build.py."""
+    folder = str(DESIGNS.resolve())
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    return importlib.import_module(f"{design}.build")
+
+
+def build_block(design):
+    """Sizes, schematic netlists and layouts of a block's cells, written under build/DESIGN only."""
     try:
-        source, table = cells(args.design)
-    except (OSError, ValueError) as error:
+        paths = block(design).build(BUILD / design)
+    except Exception as error:  # the block's sizing, template and layout code, reported as one failed build
+        print(f"fiemo build: error: {design}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    for path in paths.values():
+        print(f"wrote {path}")
+    return 0
+
+
+def audited(design):
+    """(cell, GDS, ring list, report) of every cell that the design's audit checks."""
+    if (DESIGNS / design / "build.py").is_file():
+        return [(name, BUILD / design / f"{name}.gds", DESIGNS / design / f"{name}.audit.toml",
+                 BUILD / design / f"{name}.audit.txt") for name in block(design).CELLS]
+    source, table = cells(design)
+    names = [entry.get("name") for kind in KINDS for entry in table.get(kind, [])]
+    return [(name, BUILD / design / name / f"{name}.gds", source.parent / f"{name}.audit.toml",
+             BUILD / design / name / "audit.txt") for name in names]
+
+
+def command_check(args):
+    """The audit of every built cell against its ring list, and signoff on the whole configuration whatever the
+    audit found, so that every run leaves a whole sign-off report. Fails when either fails."""
+    try:
+        entries = audited(args.design)
+    except (OSError, ValueError, ImportError) as error:
         print(f"fiemo check: error: {error}", file=sys.stderr)
         return 2
-    names = [entry.get("name") for kind in KINDS for entry in table.get(kind, [])]
     failed = 0
-    for name in names:
-        gds = BUILD / args.design / name / f"{name}.gds"
-        report = BUILD / args.design / name / "audit.txt"
+    for name, gds, rings, report in entries:
         print(f"{name}:")
-        failed += audit.main([str(gds), "--rings", str(source.parent / f"{name}.audit.toml"), "--report", str(report)]) != 0
-    if failed or not names:
-        print(f"fiemo check: the audit failed on {failed} of {len(names)} cells; signoff was not run", file=sys.stderr)
-        return 1
-    return subprocess.call(["signoff", "run", f"signoff/{args.design}.toml"])
+        failed += audit.main([str(gds), "--rings", str(rings), "--report", str(report)]) != 0
+    if failed or not entries:
+        print(f"fiemo check: the audit failed on {failed} of {len(entries)} cells", file=sys.stderr)
+    status = subprocess.call(["signoff", "run", f"signoff/{args.design}.toml"])
+    return 1 if failed or not entries or status else 0
 
 
 def main(argv=None):
@@ -186,9 +220,9 @@ def main(argv=None):
     pair_arguments(commands.add_parser("pair", help="draw a matched pair"))
     mirror_arguments(commands.add_parser("mirror", help="draw a ratioed current mirror"))
     caparray_arguments(commands.add_parser("caparray", help="draw a MIM capacitor array"))
-    build = commands.add_parser("build", help="draw every cell of a design under build/; fiemo check audits them")
-    build.add_argument("design", help="a folder under designs/, such as primitives")
-    check = commands.add_parser("check", help="audit the built cells, then run signoff")
+    build = commands.add_parser("build", help="size and draw every cell of a design under build/; fiemo check audits them")
+    build.add_argument("design", help="a folder under designs/, such as primitives or tsense")
+    check = commands.add_parser("check", help="audit the built cells and run signoff, failing when either fails")
     check.add_argument("design")
     commands.add_parser("audit", help="check rings, MIM array plates and gate ties on a GDS", add_help=False)
     args, rest = parser.parse_known_args(argv)

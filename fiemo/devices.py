@@ -67,22 +67,22 @@ class RowPlan:
 def orient(devices, source, drains, gates):
     """Give each finger its left and right net so that neighbours share diffusion where the nets allow.
 
-    A source strip is shared by any two fingers; a drain strip only by two fingers of one device. Both
-    starting orientations are tried and the one with fewer diffusion breaks is kept."""
+    source is one net for every device, or a dict that gives each device its own. A strip is shared by two
+    neighbours that have its net in common. Both starting orientations are tried and the one with fewer
+    diffusion breaks is kept."""
+    sources = source if isinstance(source, dict) else {name: source for name in drains}
     best = None
     for first_left_is_source in (True, False):
         fingers, breaks, previous = [], 0, None
-        for n, name in enumerate(devices):
-            drain = drains[name]
+        for name in devices:
+            drain, own = drains[name], sources[name]
             if previous is None:
-                left = source if first_left_is_source else drain
-            elif previous == source:
-                left = source
-            elif previous == drain:
-                left = drain
+                left = own if first_left_is_source else drain
+            elif previous in (own, drain):
+                left = previous
             else:
-                breaks, left = breaks + 1, source
-            right = drain if left == source else source
+                breaks, left = breaks + 1, own
+            right = drain if left == own else own
             fingers.append(Finger(name, gates[name], left, right))
             previous = right
         if best is None or breaks < best[0]:

@@ -30,6 +30,8 @@ LAYERS = {
     "psdm": (94, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
 }
 
 # text and pin purposes for the routing layers
@@ -76,6 +78,17 @@ RULES = {
     "capm.5": 0.14,        # capm to via3 outside it
     "capm.6": 20.0,        # capm length and width
     "capm.8": 0.1,         # capm to via2, in Magic's rules
+    "li.3": 0.17,          # li spacing
+    "poly.9": 0.48,        # poly resistor to other poly, diffusion or tap
+    "licon.1b": 0.19,      # contact slot width in a precision resistor
+    "licon.1c": 2.0,       # contact slot length in a precision resistor
+    "licon.2c": 0.51,      # contact slot spacing, long edges facing
+    "npc.2": 0.27,         # npc spacing
+    "rpm.1a": 1.27,        # rpm width
+    "rpm.1b": 0.35,        # precision resistor width, which Magic also asks of its length
+    "rpm.3": 0.2,          # rpm enclosure of a precision resistor
+    "rpm.4": 0.11,         # psdm enclosure of a precision resistor
+    "rpm.5": 0.095,        # npc enclosure of a precision resistor
 }
 
 # Gaps that are wider than a single rule, because they are sums of rules in the drawing.

@@ -9,6 +9,9 @@ from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, ro
 
 PATTERNS = ("ABBA", "ABAB", "AABB", "centroid")
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
+# A self-cascode joins the gates and gives each device a source of its own.
+GATE_PORTS = ("DA", "DB", "SA", "SB", "G", "B")
+COMMONS = ("source", "gate")
 GRADIENT = 1.0  # mV/um
 
 
@@ -60,6 +63,7 @@ class Pair:
     dummies: int = 1
     ring: str = None
     name: str = "pair"
+    common: str = "source"
 
     def __post_init__(self):
         self.device = kit.device(self.dev)
@@ -71,7 +75,15 @@ class Pair:
         self.order = sequence(self.pattern, self.count_a, self.count_b)
         self.ring = ring_for(self.device, self.ring, self.dummies)
         cell_name(self.name)
-        fingers = orient(list(self.order), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"})
+        if self.common not in COMMONS:
+            raise PrimitiveError(f"common must be source or gate, not {self.common!r}")
+        drains = {"A": "DA", "B": "DB"}
+        if self.common == "gate":
+            self.ports, self.sources = GATE_PORTS, {"A": "SA", "B": "SB"}
+            fingers = orient(list(self.order), self.sources, drains, {"A": "G", "B": "G"})
+        else:
+            self.ports, self.sources = PORTS, {"A": "S", "B": "S"}
+            fingers = orient(list(self.order), "S", drains, {"A": "GA", "B": "GB"})
         self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies)
 
     # layout
@@ -79,7 +91,10 @@ class Pair:
     def place(self, cell):
         """Draw into cell and return each port's pins as (layer, klayout.db.Box) on metal."""
         canvas = Canvas(cell)
-        row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"])
+        if self.common == "gate":
+            row = Row(self.device, self.plan, below=["SA", "SB", "DA", "DB"], above=["G"])
+        else:
+            row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"])
         row.draw(canvas)
         for net, (layer, x, y) in row.pins.items():
             canvas.label(layer, net, x, y)
@@ -87,7 +102,7 @@ class Pair:
             inner = ring_inner(row.extent)
             Ring(self.ring, "B").draw(canvas, inner)
             row.reach(canvas, inner)
-        return pins(cell, PORTS)
+        return pins(cell, self.ports)
 
     def layout(self):
         layout, cell = new_layout(self.name)
@@ -98,7 +113,8 @@ class Pair:
     def fragment(self):
         """One line a finger with nf=1 and the finger's own w and l, dummies shorted to the rail."""
         size = f"w={self.w:g} l={self.l:g} nf=1"
-        return row_fragment("Pair", self.name, PORTS, [self.plan.fingers], self.device.model, size)
+        return row_fragment("Pair", self.name, self.ports, [self.plan.fingers], self.device.model, size,
+                            sources=self.sources)
 
     # gradient
 

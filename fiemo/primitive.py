@@ -55,10 +55,12 @@ def pins(cell, ports, layers=("met1", "met2")):
     return found
 
 
-def row_fragment(kind, name, ports, rows, model, size, gate=None):
+def row_fragment(kind, name, ports, rows, model, size, gate=None, sources=None):
     """A subcircuit with one line a finger of each planned row and nf=1, dummies shorted to B.
 
-    Each finger's gate is its own unless gate names one net for all."""
+    Each finger's gate is its own unless gate names one net for all. sources gives each device's source net
+    where it is not S."""
+    sources = sources or {}
     lines = [f"* {name}: netlist fragment written by fiemo's {kind}", f".subckt {name} {' '.join(ports)}"]
     counts = {}
     for fingers in rows:
@@ -68,8 +70,9 @@ def row_fragment(kind, name, ports, rows, model, size, gate=None):
             if finger.dummy:
                 nets = "B B B B"
             else:
-                drain = finger.left if finger.left != "S" else finger.right
-                nets = f"{drain} {gate or finger.gate} S B"
+                source = sources.get(finger.device, "S")
+                drain = finger.left if finger.left != source else finger.right
+                nets = f"{drain} {gate or finger.gate} {source} B"
             lines.append(f"X{key}_{counts[key]} {nets} {model} {size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

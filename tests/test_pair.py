@@ -137,6 +137,55 @@ def test_pair_without_ring_has_its_gates_audited(tmp_path):
     assert result.ok and result.gates == 8
 
 
+SELF_CASCODE = {"dev": "nfet_01v8_lvt", "w": 2, "l": 4, "ratio": "1:10", "pattern": "centroid", "common": "gate",
+                "name": "cascode"}
+
+
+def test_common_gate_pair_gives_each_device_its_source():
+    pair = Pair(**SELF_CASCODE)
+    lines = [line for line in pair.fragment().splitlines() if line.startswith("X")]
+    assert pair.fragment().splitlines()[1] == ".subckt cascode DA DB SA SB G B"
+    assert sum(" DA G SA B " in line for line in lines) == 1
+    assert sum(" DB G SB B " in line for line in lines) == 10
+    assert sum(" B B B B " in line for line in lines) == 2
+    assert not any(" S " in line for line in lines)
+
+
+def test_common_gate_row_shares_diffusion_only_within_a_device():
+    pair = Pair(**SELF_CASCODE)
+    assert pair.order == "BBBBBABBBBB"
+    # dummies, five B, the lone A, five B, dummies
+    assert len(pair.plan.islands) == 5
+    for left, right in zip(pair.plan.fingers, pair.plan.fingers[1:]):
+        if not left.dummy and not right.dummy and left.device != right.device:
+            assert {left.right, right.left} == {"DB", "SA"} or {left.right, right.left} == {"DA", "SB"}
+
+
+def test_common_gate_pair_passes_the_audit_and_has_its_pins(tmp_path):
+    pair = Pair(**SELF_CASCODE)
+    paths = pair.write(tmp_path)
+    rings = tmp_path / "rings.toml"
+    rings.write_text('[[ring]]\ncell = "cascode"\ntype = "ptap"\nrail = "B"\n')
+    result = audit.audit(paths["gds"], rings)
+    assert result.ok, audit.report(result)
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    found = pair.place(layout.create_cell("cascode"))
+    assert set(found) == {"DA", "DB", "SA", "SB", "G", "B"} and all(found.values())
+
+
+def test_unknown_common_terminal_is_refused():
+    with pytest.raises(PrimitiveError, match="common"):
+        Pair(**{**SELF_CASCODE, "common": "drain"})
+
+
+def test_command_takes_the_common_gate(tmp_path, capsys):
+    args = ["--dev", "nfet_01v8_lvt", "--w", "2", "--l", "4", "--ratio", "1:10", "--pattern", "centroid",
+            "--common", "gate", "--name", "cascode", "--out", str(tmp_path)]
+    assert cli.main(["pair", *args]) == 0
+    assert ".subckt cascode DA DB SA SB G B" in (tmp_path / "cascode" / "cascode.spice").read_text()
+
+
 def test_command_writes_the_four_files(tmp_path, capsys):
     assert cli.main(["pair", *README_ARGS, "--out", str(tmp_path)]) == 0
     folder = tmp_path / "pair"
@@ -180,8 +229,16 @@ def test_check_runs_signoff_after_a_clean_audit(tmp_path, monkeypatch):
     assert build_and_check(tmp_path, monkeypatch, "ptap") == (0, 0, [["signoff", "run", "signoff/primitives.toml"]])
 
 
-def test_check_stops_before_signoff_when_the_audit_fails(tmp_path, monkeypatch):
-    assert build_and_check(tmp_path, monkeypatch, "nwell") == (0, 1, [])
+def test_check_runs_signoff_after_a_failed_audit_and_fails(tmp_path, monkeypatch):
+    assert build_and_check(tmp_path, monkeypatch, "nwell") == (0, 1, [["signoff", "run", "signoff/primitives.toml"]])
+
+
+def test_check_fails_when_signoff_fails_after_a_clean_audit(tmp_path, monkeypatch):
+    project(tmp_path, "ptap")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.subprocess, "call", lambda command: 1)
+    assert cli.main(["build", "primitives"]) == 0
+    assert cli.main(["check", "primitives"]) == 1
 
 
 def test_check_fails_when_nothing_was_built(tmp_path, monkeypatch):

@@ -6,10 +6,12 @@ ring, draws itself into a KLayout cell and writes the SPICE fragment of the same
 the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter at 1.0 V with a Verilog period
 counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
 
-This release holds the three primitives of the specification, Pair, Mirror and CapArray. They are drawn in twelve
-configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
-`signoff/primitives.toml`. The manual is `doc/primitives.md`, and the design review findings with
-their coverage are in `doc/design_review.rst`.
+This release holds the three primitives of the specification, Pair, Mirror and CapArray, and the converter's first
+cell, the PTAT generator `tsense_ptat`. The primitives are drawn in twelve configurations, audited for their rings,
+gate ties and dummy capacitor plates, and signed off by `signoff/primitives.toml`. `tsense_ptat` is sized, drawn
+and signed off by `signoff/tsense.toml`, which also holds the converter's locked rows that wait for the rest of the
+converter. The manuals are `doc/primitives.md` and `doc/tsense_ptat.md`, and the design review findings with their
+coverage are in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -18,13 +20,14 @@ the Python environment in `.venv` and builds every layout and netlist from sourc
 
 | Command | What it does |
 |---|---|
-| `make check` | the main job: the layout audit of every primitive cell, then `signoff run signoff/primitives.toml` |
+| `make check` | the main job: for the primitives and for tsense, the layout audit of every cell and `signoff run` |
 | `make test` | the tests, with pytest |
 
 The project needs Python 3.11, ngspice, Magic, Netgen and KLayout, the sky130A process kit under `$PDK_ROOT`, and
 the `signoff` command, which is the project's sign-off tool and is not packaged by Debian. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still on the pending list.
-`.ci/run` runs both commands and prints `signoff/pending`.
+`make check` runs signoff whatever the audit finds and fails when either fails. `.ci/run` runs both commands and
+prints `signoff/pending`.
 
 ## Drawing a primitive
 
@@ -44,15 +47,26 @@ Each command writes the GDS, the SPICE fragment, the audit list and report and t
 that the kit's models or the pattern cannot take stops it with an error, and then nothing is written.
 `make benchmark` times the drawing of these three.
 
+## Building the converter
+
+    fiemo build tsense
+
+sizes the cells of the converter that exist so far from `designs/tsense/targets.toml` and writes the sizing table,
+the schematic netlist and the layout of each under `build/tsense/`. Nothing outside `build/` is written, and no
+generated size table is committed. `fiemo check tsense` audits the layouts against their ring lists in
+`designs/tsense/` and runs `signoff run signoff/tsense.toml`.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `fiemo/` | the Python package: kit rules, device drawing, primitives, audit, ngspice runner, command line |
 | `designs/primitives/` | the parameters of the signed-off primitive cells and the audit list of each |
+| `designs/tsense/` | the converter's targets, sizing code, schematic templates, layout scripts and ring lists |
 | `benches/primitives/` | the testbenches of pair mismatch, mirror ratio and capacitor ratio |
+| `benches/tsense/` | the testbenches of the converter's cells |
 | `signoff/` | sign-off configurations, the locked specification and the pending list |
-| `tests/` | pytest, with `cases/` for inputs written here |
+| `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted faults |
 | `study/` | measurements behind the manual's figures, run with `make study` |
 | `benchmarks/` | timing of the drawing, run with `make benchmark` |
-| `doc/` | primitive manual and design review table |
+| `doc/` | primitive manual, cell datasheets and design review table |

@@ -22,6 +22,7 @@ fragment and the gradient figure.
 | `dummies` | dummy fingers at each end of the row | 1 |
 | `ring` | ptap for nfets, nwell for pfets, or none | the device's own |
 | `name` | cell and subcircuit name | pair |
+| `common` | the terminal that A and B share, source or gate | source |
 
 A has `nf` times the first number of the ratio in fingers, and B `nf` times the second. ABBA, ABAB and AABB repeat
 their tile along the row and need equal sides, in multiples of two for ABBA and AABB. The centroid pattern gives a
@@ -43,6 +44,19 @@ error that names the limit, before anything is drawn.
 
 Each port is labelled at the middle of its bus. `place()` returns the metal shapes under each label.
 
+With `common = "gate"` the pair is the self-cascode of a PTAT core. A and B then share one gate and each keeps a
+source of its own, and the ports are as follows.
+
+| Port | Net | Layer |
+|---|---|---|
+| DA, DB | drains of A and B | met2 bus under the row |
+| SA, SB | sources of A and B | met2 bus under the row |
+| G | the common gate | met2 bus over the row |
+| B | body, the ring and every dummy terminal | met1 over the ring |
+
+Fingers of one device share their strips, and the row breaks its diffusion wherever A meets B. The block joins
+the terminals that its circuit ties, such as DA to SB in a self-cascode.
+
 ### Drawing
 
 The fingers alternate their orientation so that each drain strip lies between two fingers of one device and each
@@ -59,7 +73,8 @@ they cover by the kit's margins.
 
 ### Netlist fragment
 
-The fragment is a subcircuit with ports `DA DB GA GB S B` and one line for each finger, in row order. Each line
+The fragment is a subcircuit with ports `DA DB GA GB S B`, or `DA DB SA SB G B` for a common gate, and one line
+for each finger, in row order. Each line
 carries the kit's model name, the finger's w and l and `nf=1`, which is what Magic extracts. Dummies are shorted
 devices on B. No line carries `m=`. A line with `nf` above 1 stops ngspice unless `wnflag=1` is set, so fiemo's
 runner always sets it, as does `[spice]` in the sign-off configuration.
@@ -206,6 +221,42 @@ capacitance is taken to first order as 1 − 0.001 d, with d its distance in um 
 The ratio error of group 1 over group 2 is then the quotient of the two groups' factors at their centroids, less
 one. A symmetric common centroid gives zero, as the README array does. `tests/test_caparray.py` holds two
 asymmetric placements to hand calculations. A single group has no ratio, and the figure says so.
+
+## Resistor
+
+A Resistor is fiemo's own drawing of a res_high_po resistor as straight segments of one width side by side, joined
+in series on met1 at alternate ends, inside a p-tap ring. The converter's bias resistor RB is drawn with it. It is
+a drawing for blocks, with no command of its own.
+
+    Resistor(dev="res_high_po", w=0.35, length=40, segments=70, ring="ptap", name="rb").place(cell)
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| `dev` | res_high_po | res_high_po |
+| `w` | width, one of 0.35, 0.69, 1.41, 2.85 and 5.73 um, each a model of its own | 0.35 |
+| `length` | body of one segment in um, the model's l, at least 0.51 um | 40 |
+| `segments` | segments in series | 4 |
+| `ring` | ptap or none | ptap |
+| `name` | cell and subcircuit name | resistor |
+
+| Port | Net | Layer |
+|---|---|---|
+| A | the first segment's free end | met1 over its head |
+| B | the last segment's free end | met1 over its head |
+| SUB | the ring, and the model's third terminal | met1 over the ring |
+
+Each segment is poly under the POLYRES marker (66/13) for its body, with a p+ head of 2.08 um at each end that
+carries the contact slots of 0.19 by 2.0 um that rpm.1g to rpm.1k give its width, one at 0.35 and 0.69 um and
+eight at 5.73 um. One rpm, psdm and npc
+box covers all the segments. The pitch is the width plus the greatest of the rules that two heads meet side by
+side, which at 0.35 um is the slot spacing of licon.2c and gives 0.70 um. Magic extracts each segment as the
+fixed-width model with the drawn body length. The fragment lists the segments in series from A to B, one line
+each with its `l`.
+
+signoff's LVS merges series resistors before netgen compares them, so it matches a string by its total length
+only. `fiemo.resistor.chain` reads the segments of a string in order from one end, and `tests/test_ptat.py`
+compares RB's extracted string with the schematic's segment by segment in its place. The audit does not check a
+resistor's ring, because it judges a ring by the diffusion that it encloses and a poly resistor has none.
 
 ## Audit
 
