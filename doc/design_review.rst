@@ -4,6 +4,9 @@ Design review findings
 The first table holds the findings of the design review record of the converter architecture, each with its
 failing case, its severity, the fix taken into the plan and the test or run that covers it. The second table
 holds the cases of a second review of the plan, read from the plan and the specification without simulation.
+The third holds the findings of the review of the changed plan, and the fourth those found while building
+``tsense_ptat``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
+``doc/tsense_ptat.md``.
 
 Architecture findings
 ---------------------
@@ -36,8 +39,9 @@ Architecture findings
      - Breaks the faults check.
      - The fault is aimed at the PTAT cell row on VPTAT at 27 °C and at freq_typical. The oscillator bench
        prints freq from the edges counted in a fixed window.
-     - The ``tsense_ptat`` issue will cover it with the ``ratio_inverted`` fault run against the PTAT cell row
-       on VPTAT at 27 °C, where the PTAT bench should read about 3 mV. Not run yet.
+     - Covered for the PTAT cell row by the ``ratio_inverted`` fault, ``tests/faults/ratio_inverted.patch``,
+       which swaps the unit ratio in the sizing code. In run 1 the extracted cell reads 2.77 to 2.81 mV at the
+       five corners and the fault is caught by ``ptat_vptat``. freq_typical waits for the assembled converter.
    * - R3. Amplifier headroom at the fast-pfet corners
      - At fs the kit moves the pfet_01v8_lvt threshold 155 mV toward zero. In a five-transistor amplifier the
        output-side input device then has −78 mV across it at ff and −192 mV at fs, both at 50 °C, and the loop
@@ -115,8 +119,10 @@ Architecture findings
        +0.27 mV/K.
      - Degrades margin.
      - The plan carries both corrected numbers, and the slope is taken from the sizing code.
-     - The ``tsense_ptat`` issue will cover the slope by comparing the PTAT cell bench with the prediction of
-       the sizing code. The area is held by the area row. Not run yet.
+     - The slope is covered by the row ``ptat_slope``, at least the sizing code's 0.182 mV/K less 15 %. Run 1
+       gives 0.174 to 0.176 mV/K at the five corners after extraction, and
+       ``tests/test_ptat.py::test_sizing_agrees_with_the_schematic_operating_point`` holds the schematic to the
+       prediction within 15 %. The area waits for the area row of the assembled converter.
 
 Second review of the plan
 -------------------------
@@ -145,12 +151,99 @@ Second review of the plan
      - ``tsense_ptat`` names the element that sets the current, such as a poly resistor across VPTAT, and
        budgets its area. A cell row checks the bias current over temperature, and the ``tsense_vtoi`` bench is
        driven with that current.
-     - Not built yet. Held on the pending row ``fiemo:cell:ptat``.
+     - Fixed. RB, 70 segments of res_high_po, carries a copy of VPTAT and sets IB. Covered by the rows
+       ``ptat_ib_typical``, ``ptat_ib_corners`` and ``ptat_ib_ratio`` (run 1: 26.35 nA at tt, 27 °C, at most
+       31.97 nA at 50 °C, and IB rising 1.58 to 1.93 % more from 0 to 50 °C than VPTAT over RB's declared
+       coefficients predicts). The ``tsense_vtoi`` bench driven by this cell waits for its issue.
    * - 3\. Layout audit not run on the design
      - CI never ran the layout audit on the real design. A layout that already lacks a ring would pass while
        the ring fault still counts as caught.
-     - In this release ``.ci/run`` runs ``fiemo audit`` on each built primitive with its ring list before
-       signoff and fails on any finding. For tsense, ``.ci/run`` calls ``fiemo check tsense``, and each audit
-       fault must report the ring or gate it removed rather than a bare failure.
-     - Fixed for the primitives, covered by ``.ci/run`` and ``make check``. For tsense, held on the pending row
-       ``fiemo:command:check``.
+     - ``.ci/run`` calls ``make check``, which runs ``fiemo check`` on the primitives and on tsense. Each audits
+       the unmodified GDS of every cell against its ring list and then runs signoff, and each audit fault names
+       the ring or gate that its patch removed.
+     - Fixed for the primitives and for ``tsense_ptat``, covered by run 1. The audit of the assembled tsense GDS
+       is held on the pending row ``fiemo:command:check``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1. ngspice drops res_xhigh_po's temperature coefficients
+     - The body of res_xhigh_po is a voltage-dependent expression, and ngspice 45 ignores its tc1 and tc2 without
+       a warning. A 0.35/20 µm device simulates 147.307 to 147.302 kΩ from 0 to 50 °C, while its model declares
+       about −12 %.
+     - Voids the linearity figures.
+     - RB is res_high_po, a plain model resistor whose coefficients ngspice applies.
+     - ``fiemo.tempco`` compares the simulated change from 0 to 50 °C with the declared one within 5 % of the
+       latter. ``tests/test_ptat.py::test_rb_as_drawn_holds_its_declared_coefficients`` passes for RB as drawn
+       (+25,001 ppm declared and simulated). The res_xhigh_po case in ``tests/test_tempco.py`` stays in as a
+       listed miss (strict xfail, −115,997 ppm declared against −33 ppm simulated).
+   * - C2. Part of res_xhigh_po's TC1 left out of the plan
+     - The combined library declares TC1 = −1.47e-3 − 5e-7 x rsheet, −2.47e-3 /K at nominal. VPTAT / RB then bends
+       by 1.25 °C, and the charge current by 0.76 to 0.85 °C at tt, ss and ff.
+     - Blocks residual.
+     - As C1. With res_high_po VPTAT / RB bends by about 0.32 °C the other way, and the V-to-I study sets the
+       stack's inversion level.
+     - The ``tsense_vtoi`` study and residual row. Not run yet.
+   * - C3. RB sized from sheet resistance alone
+     - The model's effective width of a 0.35 µm res_xhigh_po is 0.271 µm, so 1,350 drawn squares give 3.48 MΩ and
+       IB falls to 22.8 nA.
+     - Takes comparator delay margin.
+     - RB is sized from the model's own width and head terms, read from the kit's files by ``fiemo.tempco``.
+     - ``tests/test_ptat.py::test_rb_is_within_half_a_segment_of_vptat_over_ib``, and the rows on IB at both
+       resistor corners. Run 1 gives 22.05 nA at ss with high resistors, 0 °C, the lowest IB of the run, which
+       the comparator issue must work with.
+   * - C4. CI skipped sign-off after a failed audit
+     - A landing whose audit failed got no sign-off report.
+     - Degrades the record.
+     - ``fiemo check`` runs the audit and signoff both and fails when either fails, and ``make check`` checks
+       both designs whatever the first gives.
+     - ``tests/test_pair.py::test_check_runs_signoff_after_a_failed_audit_and_fails``, and run 1.
+
+Findings of the tsense_ptat work
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. The cell draws two branches of IB
+     - The core and the branch through RB each carry IB, so the cell takes 52.5 nA at tt, 27 °C besides the copy
+       that it hands out, against the 30 nA of the plan's cell table.
+     - Takes supply margin.
+     - The plan's supply total rises by about 23 nA, to about 290 nA against the 500 nA row.
+     - The supply rows of the assembled converter. Not run yet.
+   * - P2. LVS matches RB by its total length
+     - signoff's LVS merges series resistors before netgen compares them, so a change in the count of RB's
+       segments at the same total length passes it.
+     - Degrades the record.
+     - ``fiemo.resistor.chain`` reads a string segment by segment, and the extracted RB is compared with the
+       schematic in its place. The pending row ``fiemo:tool:rb_segments`` says so.
+     - ``tests/test_ptat.py::test_extracted_rb_has_the_schematic_segments_one_for_one``.
+   * - P3. A size inside the model bins that stops ngspice
+     - The kit's pfet_01v8 bin for 0.42/20 µm has a negative Pclm at ss, which stops ngspice, although
+       ``kit.Device.check`` accepts the size.
+     - Voids runs at one corner.
+     - The start-up pull-up is 0.42/10 µm, which simulates at all five corners.
+     - ``tests/test_kit.py::test_kit_bin_of_the_hole_stops_ngspice_at_ss`` shows the hole. The check that
+       would refuse such a size stays in as a listed miss (strict xfail).
+   * - P4. The copy of VPTAT across RB grows with temperature
+     - M1 and the pfet diode sit at higher drain voltages than M2 and the core side of the mirror, so the voltage
+       across RB is 1.0 mV above VPTAT at 0 °C and 2.1 mV above at 50 °C at tt.
+     - Takes residual margin.
+     - The bias mirror's L is 8 µm to keep the copy close. IB rises 1.6 to 1.9 % more than VPTAT over RB
+       predicts, and the row ``ptat_ib_ratio`` holds that within ±2.5 %.
+     - Run 1. The ``tsense_vtoi`` study works with this IB.

@@ -17,8 +17,8 @@ SWEEP = (0, 27, 50)                         # °C
 # One unit of the core. L of 4 um keeps drain-induced threshold shifts small between M2, whose drain sits at the
 # gate, and M4, which runs in triode; W of 2 um holds M4 in weak inversion at 30 nA.
 UNIT = {"dev": "nfet_01v8_lvt", "w": 2.0, "l": 4.0}
-# Each branch of the bias mirror is two fingers. L of 8 um holds the copy of VPTAT across RB within 2 mV of VPTAT
-# up to 50 °C, although the diode and the core side sit at different drain voltages.
+# Each branch of the bias mirror is two fingers. L is 8 um because the diode and the core side sit at different
+# drain voltages, which lifts the copy of VPTAT across RB above VPTAT, by up to 3 mV at 50 °C.
 MIRROR = {"dev": "pfet_01v8_lvt", "w": 2.0, "l": 8.0, "nf": 2}
 # The start-up pull-up is a long regular pfet, whose current with the core running stays under 1 nA. The kit's
 # pfet_01v8 bin for 0.42/20 um stops ngspice at ss (Pclm is not positive), so L is 10 um.
