@@ -320,3 +320,14 @@ def ring_inner(extent):
     right += -(right - left + RING) % pitch
     top += -(top - bottom + RING) % pitch
     return left, bottom, right, top
+
+
+def ringed(canvas, row, ring):
+    """Draw a row with its bus labels and, unless ring is none, its ring with the dummy straps run into it."""
+    row.draw(canvas)
+    for net, (layer, x, y) in row.pins.items():
+        canvas.label(layer, net, x, y)
+    if ring != "none":
+        inner = ring_inner(row.extent)
+        Ring(ring, "B").draw(canvas, inner)
+        row.reach(canvas, inner)

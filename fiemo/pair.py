@@ -4,7 +4,7 @@ import dataclasses
 import re
 
 from . import kit
-from .devices import Canvas, Ring, Row, nm, orient, plan_row, ring_inner
+from .devices import Canvas, Row, nm, orient, plan_row, ringed
 from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, row_fragment, whole, write_views
 
 PATTERNS = ("ABBA", "ABAB", "AABB", "centroid")
@@ -95,13 +95,7 @@ class Pair:
             row = Row(self.device, self.plan, below=["SA", "SB", "DA", "DB"], above=["G"])
         else:
             row = Row(self.device, self.plan, below=["S", "DA", "DB"], above=["GB", "GA"])
-        row.draw(canvas)
-        for net, (layer, x, y) in row.pins.items():
-            canvas.label(layer, net, x, y)
-        if self.ring != "none":
-            inner = ring_inner(row.extent)
-            Ring(self.ring, "B").draw(canvas, inner)
-            row.reach(canvas, inner)
+        ringed(canvas, row, self.ring)
         return pins(cell, self.ports)
 
     def layout(self):

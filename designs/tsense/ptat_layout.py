@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from fiemo import kit
-from fiemo.devices import Canvas, Ring, Row, orient, plan_row, ring_inner
+from fiemo.devices import Canvas, Row, orient, plan_row, ringed
 from fiemo.geometry import nm, rule
 from fiemo.mirror import Mirror
 from fiemo.pair import Pair
@@ -36,14 +36,7 @@ class Fingers:
         self.plan = plan_row(fingers, nm(w), nm(l), dummies)
 
     def place(self, cell):
-        canvas = Canvas(cell)
-        row = Row(self.device, self.plan, below=["S", "D"], above=["G"])
-        row.draw(canvas)
-        for net, (layer, x, y) in row.pins.items():
-            canvas.label(layer, net, x, y)
-        inner = ring_inner(row.extent)
-        Ring(self.device.ring, "B").draw(canvas, inner)
-        row.reach(canvas, inner)
+        ringed(Canvas(cell), Row(self.device, self.plan, below=["S", "D"], above=["G"]), self.device.ring)
         return pins(cell, self.ports)
 
 
