@@ -30,8 +30,9 @@ check: build
 benchmark: setup
 	$(VENV)/bin/python benchmarks/primitives.py
 
-study: setup
+study: build
 	$(VENV)/bin/python study/kit_rings.py build/study/kit_rings study/kit_rings.txt
+	$(VENV)/bin/python study/vtoi_overdrive.py build/study/vtoi_overdrive study/vtoi_overdrive.txt
 
 clean:
 	rm -rf build

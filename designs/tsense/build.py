@@ -4,28 +4,33 @@ from pathlib import Path
 
 import jinja2
 
-from . import ptat, ptat_layout
+from . import cap, cap_layout, ptat, ptat_layout, vtoi, vtoi_layout
 
 HERE = Path(__file__).parent
-CELLS = ("tsense_ptat",)
+CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap")
+# the layout script of each cell; its schematic template is CELL.spice.j2
+LAYOUTS = {"tsense_ptat": ptat_layout, "tsense_vtoi": vtoi_layout, "tsense_cap": cap_layout}
 
 
-def netlist(sizes, path):
+def netlist(sizes, path, cell):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    text = environment.get_template("tsense_ptat.spice.j2").render(**sizes)
+    text = environment.get_template(f"{cell}.spice.j2").render(**sizes)
     Path(path).write_text(text)
     return path
 
 
 def build(out):
-    """Write build/tsense/sizes.toml, tsense_ptat.spice and tsense_ptat.gds; return their paths."""
+    """Write build/tsense/sizes.toml and each cell's CELL.spice and CELL.gds; return their paths."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     sizes = ptat.size(ptat.read_targets(), out / "sizing")
+    sizes.update(vtoi.size(vtoi.read_targets(), sizes, out / "sizing"))
+    sizes.update(cap.size(cap.read_targets()))
     paths = {"sizes": ptat.write(sizes, out / "sizes.toml")}
-    paths["spice"] = netlist(sizes, out / "tsense_ptat.spice")
-    layout, _top = ptat_layout.place(sizes)
-    paths["gds"] = out / "tsense_ptat.gds"
-    layout.write(str(paths["gds"]))
+    for cell in CELLS:
+        paths[f"{cell}.spice"] = netlist(sizes, out / f"{cell}.spice", cell)
+        layout, _top = LAYOUTS[cell].place(sizes)
+        paths[f"{cell}.gds"] = out / f"{cell}.gds"
+        layout.write(str(paths[f"{cell}.gds"]))
     return paths
