@@ -4,11 +4,13 @@ vsupply vdd 0 {vdd}
 vout iout 0 0.4
 xptat vdd 0 vptat pbias iout tsense_ptat
 
-* Q low charges CT; VCT is held at the middle of the swing between the references
+* Q low charges CT; VCT is held at the middle of the swing between the references. The cell has a supply source of
+* its own, so that its current is read apart from the PTAT generator's.
+vcell vddcell 0 {vdd}
 vq q 0 0
 vqb qb 0 {vdd}
 vct ct 0 dc 0.45 ac 1
-xvtoi vdd 0 vptat pbias ct q qb tsense_vtoi
+xvtoi vddcell 0 vptat pbias ct q qb tsense_vtoi
 xcap ct 0 0 tsense_cap
 
 .control
@@ -17,10 +19,12 @@ let charge = i(vct) * 1e9
 let force_error = (v(vptat) - v(xvtoi.vs)) * 1e3
 let vptat = v(vptat) * 1e3
 let vgate = v(xvtoi.vg) * 1e3
+let idd = -i(vcell) * 1e9
 echo charge = $&charge
 echo force_error = $&force_error
 echo vptat = $&vptat
 echo vgate = $&vgate
+echo idd = $&idd
 
 * drain-source voltage of every input and current-source device, in mV
 let supply = v(vdd)
