@@ -4,9 +4,11 @@ Design review findings
 The first table holds the findings of the design review record of the converter architecture, each with its
 failing case, its severity, the fix taken into the plan and the test or run that covers it. The second table
 holds the cases of a second review of the plan, read from the plan and the specification without simulation.
-The third holds the findings of the review of the changed plan, and the fourth those found while building
-``tsense_ptat``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
-``doc/tsense_ptat.md``.
+The third holds the findings of the review of the changed plan, the fourth those found while building
+``tsense_ptat``, the fifth the finding measured after it landed, and the sixth those found while building
+``tsense_vtoi`` and ``tsense_cap``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are
+listed in ``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed
+in ``doc/tsense_vtoi.md``.
 
 Architecture findings
 ---------------------
@@ -29,8 +31,10 @@ Architecture findings
      - A diode-connected replica of the stack drives the gate, fed with a PTAT current from the PTAT generator.
        With a real core this held the residual to 0.01 to 0.03 °C at all five corners. A constant replica
        current gave 2.2 to 2.9 °C, so the replica current must be PTAT.
-     - The ``tsense_vtoi`` issue will cover it with its bench on an ideal VPTAT and the cell residual row at
-       tt, ss and ff, followed by the linearity bench. Not run yet.
+     - Fixed in ``tsense_vtoi``, whose replica is fed with a copy of tsense_ptat's own IB rather than an ideal
+       PTAT current. Covered by the row ``vtoi_residual`` on the extracted tsense_ptat, tsense_vtoi and
+       tsense_cap, run 2: 0.031 °C at tt, 0.101 °C at ss and 0.216 °C at ff against 0.3 °C. The linearity
+       bench of the assembled converter waits for its cells.
    * - R2. Inverted-ratio fault keeps the slope
      - VPTAT of the self-cascode core stays positive and PTAT for either ratio. Going from 10:1 to 1:10 takes
        it from 78 mV to 3 mV while the sensitivity stays at 0.15 to 0.29 %/°C, above the row's minimum. The
@@ -49,8 +53,10 @@ Architecture findings
      - Blocks sensitivity and residual.
      - Headroom is checked at all five corners at 0 and 50 °C. The first stage is folded so that the input
        drains sit on nfet sinks.
-     - The ``tsense_vtoi`` issue will cover it with an operating point at ff and fs at 50 °C and at sf at 0 °C,
-       printing the forced-voltage error and the drain-source voltage of each input device. Not run yet.
+     - Fixed in ``tsense_vtoi``: the pfet input pair's drains fold onto nfet sinks held about 0.12 V above
+       ground. Covered by the rows ``vtoi_force_error`` and ``vtoi_headroom`` at all five corners at 0 and
+       50 °C, run 2: the forced voltage is within −1.19 to +0.14 mV of VPTAT, and the least drain-source
+       voltage of any input or current-source device is 116.3 mV, a sink at ff, 0 °C.
    * - R4. Comparator delay budget
      - At the planned 60 nA a comparator takes 448 ns at tt, 350 ns at sf and 559 ns at fs. Its delay falls only
        4 % from 0 to 50 °C while the half period falls 15 %. Reaching 120 ns would need about 0.85 µA for the
@@ -154,7 +160,8 @@ Second review of the plan
      - Fixed. RB, 70 segments of res_high_po, carries a copy of VPTAT and sets IB. Covered by the rows
        ``ptat_ib_typical``, ``ptat_ib_corners`` and ``ptat_ib_ratio`` (run 1: 26.35 nA at tt, 27 °C, at most
        31.97 nA at 50 °C, and IB rising 1.58 to 1.93 % more from 0 to 50 °C than VPTAT over RB's declared
-       coefficients predicts). The ``tsense_vtoi`` bench driven by this cell waits for its issue.
+       coefficients predicts). The ``tsense_vtoi`` bench is driven by the extracted cell's own VPTAT and IB
+       through PBIAS, and its row ``vtoi_residual`` holds in run 2.
    * - 3\. Layout audit not run on the design
      - CI never ran the layout audit on the real design. A layout that already lacks a ring would pass while
        the ring fault still counts as caught.
@@ -192,7 +199,9 @@ Review of the changed plan
      - Blocks residual.
      - As C1. With res_high_po VPTAT / RB bends by about 0.32 °C the other way, and the V-to-I study sets the
        stack's inversion level.
-     - The ``tsense_vtoi`` study and residual row. Not run yet.
+     - The study in ``doc/tsense_vtoi.md`` over five fingers from weak to strong inversion, and the row
+       ``vtoi_residual`` (run 2). Worked by hand from the declared coefficients, an exactly PTAT VPTAT over RB
+       bends by +0.58 °C at 25 °C, not 0.32 °C, and this is what cancels the core's own −0.58 °C in IB.
    * - C3. RB sized from sheet resistance alone
      - The model's effective width of a 0.35 µm res_xhigh_po is 0.271 µm, so 1,350 drawn squares give 3.48 MΩ and
        IB falls to 22.8 nA.
@@ -247,3 +256,78 @@ Findings of the tsense_ptat work
      - The bias mirror's L is 8 µm to keep the copy close. IB rises 1.6 to 1.9 % more than VPTAT over RB
        predicts, and the row ``ptat_ib_ratio`` holds that within ±2.5 %.
      - Run 1. The ``tsense_vtoi`` study works with this IB.
+
+Measured after the PTAT generator landed
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1. The PTAT core's own bend is the larger one
+     - On the extracted tsense_ptat at tt VPTAT bends by −0.58 °C and IB by only 0.03 °C, because RB bends the
+       other way. First-order models on those curves give 0.11 °C for a weak-inversion stack and 1.7 °C for a
+       strong one. IB's bend moves with the corner, −0.17 °C at ff.
+     - Changes the stack's operating region.
+     - The stack sits near weak or moderate inversion, set by the V-to-I study on the drawn cells.
+     - The study in ``doc/tsense_vtoi.md``: the 2/2 um finger at an inversion coefficient of 0.42 gives the
+       least worst residual, 0.215 °C at ff, and above moderate inversion no corner meets 0.3 °C. ff is the
+       worst corner at every level. The row ``vtoi_residual``, run 2.
+
+Findings of the tsense_vtoi and tsense_cap work
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1. A single long device cannot hold the charge current over the VCT range
+     - In an ngspice run of a two-device mirror at 20 nA, tt, 27 °C, a pfet_01v8_lvt output of 2/16 um changes
+       its current by 1.9 % as its drain moves from 0.25 to 0.7 V, and one of 2/8 um by 2.2 %, so length does
+       not help. An nfet_01v8_lvt of 1/16 um changes by 7.6 %.
+     - Breaks the row ``vtoi_vct_change``.
+     - Charge source and discharge sink are self-cascodes, a long device under a short wide cascode on the same
+       gate, which need no bias and leave the long device at least 130 mV.
+     - The row ``vtoi_vct_change``, run 2: −0.13 to −0.50 % at all five corners at 0 and 50 °C.
+   * - V2. Regular-threshold switches drop the charge source's headroom
+     - On a first schematic of the cell driven by the extracted tsense_ptat, with CT held at 0.45 V, a pfet_01v8
+       switch of 0.42/0.5 um with its gate at ground dropped 0.41 V at 20 nA at tt, and a pfet_01v8_lvt of
+       0.42/4 um still dropped 0.18 V at tt and 0.30 V at sf.
+     - Takes headroom and residual margin.
+     - The switches are pfet_01v8_lvt and nfet_01v8_lvt of 1/1 um, which the leakage rule allows.
+     - The row ``vtoi_headroom``, which includes both devices of the charge source, run 2.
+   * - V3. CT's wiring adds 9 %
+     - The array's met4 straps run over its met3 tracks. Sized for 800 fF of units, the extracted CT at the
+       charge path's node was 873.7 fF, within 0.8 % of the row's 880 fF.
+     - Takes margin on the row ``cap_ct``.
+     - The sizing code sizes the units for the target less 9.3 %.
+     - The row ``cap_ct``, run 2: 804.6 fF.
+   * - V4. The cell draws more than the plan
+     - The V-to-I cell draws 198.6 nA at tt, 27 °C, against the plan's 75 nA, because the amplifier's tail,
+       sink bias and replica each carry a whole IB, and the steered source and sink run in every state.
+     - Takes supply margin.
+     - None yet. Halving the tail and the sink bias saves 37.5 nA. Run through ``signoff sim`` on the schematic
+       of tsense_vtoi with the extracted tsense_ptat, that cost 0.014 °C of residual at ff.
+     - The supply rows of the assembled converter. Not run yet.
+   * - V5. One-finger mirrors cannot be common-centroid
+     - The load, the charge source and the discharge sink have one finger a device, and a one-row centroid
+       needs an even count for all devices but one, so these rows are interdigitated.
+     - Degrades matching of charge and discharge.
+     - None; the systematic mismatch is under 0.12 %.
+     - The row ``vtoi_mismatch`` (run 2), without mismatch samples, which wait for ``fiemo mc``.
+   * - V6. The V-to-I cell is larger than planned
+     - The cell's bounding box is 5,662 um² against the plan's 2,000 um² of drawn cells, and with tsense_ptat
+       and tsense_cap the three cells take 13,632 um² of the 20,000 um² row.
+     - Takes area margin.
+     - None yet. The long devices and their dummies set the width of four cells.
+     - The area row of the assembled converter. Not run yet.
