@@ -307,8 +307,9 @@ Findings of the tsense_vtoi and tsense_cap work
      - The switches are pfet_01v8_lvt and nfet_01v8_lvt of 1/1 um, which the leakage rule allows.
      - The row ``vtoi_headroom``, which includes both devices of the charge source, run 2.
    * - V3. CT's wiring adds 9 %
-     - The array's met4 straps run over its met3 tracks. Sized for 800 fF of units, the extracted CT at the
-       charge path's node was 873.7 fF, within 0.8 % of the row's 880 fF.
+     - The array's met4 straps run over its met3 tracks. With 800 fF of units, ``fiemo check tsense`` on the
+       working tree just before commit f81304e read 873.7 fF at the charge path's node on the extracted cells,
+       within 0.8 % of the row's 880 fF.
      - Takes margin on the row ``cap_ct``.
      - The sizing code sizes the units for the target less 9.3 %.
      - The row ``cap_ct``, run 2: 804.6 fF.

@@ -1,6 +1,5 @@
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -16,20 +15,6 @@ from tsense import cap, ptat  # noqa: E402
 
 TARGETS = "[cap]\nct_fF = 800\n"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(cli, "BUILD", out)
-        assert cli.main(["build", "tsense"]) == 0
-    return out / "tsense"
-
-
-@pytest.fixture(scope="module")
-def sizes(built):
-    return tomllib.loads((built / "sizes.toml").read_text())
 
 
 @pytest.fixture(scope="module")

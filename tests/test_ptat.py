@@ -18,20 +18,6 @@ from tsense import build, ptat  # noqa: E402
 TARGETS = '[ptat]\nvptat_mV = 70\nib_nA = 25\ntemp = 27\n'
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(cli, "BUILD", out)
-        assert cli.main(["build", "tsense"]) == 0
-    return out / "tsense"
-
-
-@pytest.fixture(scope="module")
-def sizes(built):
-    return tomllib.loads((built / "sizes.toml").read_text())
-
-
 # Lambert-W solution
 
 def test_solution_at_k10_and_n13_matches_the_hand_calculation():

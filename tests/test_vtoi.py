@@ -1,6 +1,5 @@
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,20 +15,6 @@ TARGETS = "[vtoi]\ncharge_nA = 20\ntail_nA = 25\n"
 UT = ptat.thermal_voltage(27)
 # A finger whose specific current is far above the currents here runs in weak inversion.
 WEAK = {"vt": 0.45, "n": 1.3, "is": 1.0}
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(cli, "BUILD", out)
-        assert cli.main(["build", "tsense"]) == 0
-    return out / "tsense"
-
-
-@pytest.fixture(scope="module")
-def sizes(built):
-    return tomllib.loads((built / "sizes.toml").read_text())
 
 
 # targets

@@ -1,7 +1,6 @@
 """Sizing of tsense_cap: the timing capacitor CT as one group of MIM units, from the kit's own capacitor model."""
 
 import math
-import tomllib
 from pathlib import Path
 
 from scipy.optimize import brentq
@@ -9,7 +8,7 @@ from scipy.optimize import brentq
 from fiemo import kit, tempco
 from fiemo.caparray import CapArray, capacitor, check_unit
 
-from .ptat import SizingError
+from .ptat import SizingError, targets_table
 
 TARGETS = Path(__file__).with_name("targets.toml")
 DEV = "cap_mim_m3_1"
@@ -30,15 +29,7 @@ WIRING = 0.093
 
 def read_targets(path=None):
     path = Path(path or TARGETS)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"the targets file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"the targets file {path} cannot be read: {error}") from None
-    table = data.get("cap")
-    if not isinstance(table, dict):
-        raise SizingError(f"{path} has no [cap] table")
+    table = targets_table(path, "cap")
     value = table.get("ct_fF")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{path}: [cap] ct_fF must be a number, not {value!r}")

@@ -74,17 +74,23 @@ def ratio_for(x, n, beta=0.0):
     return math.exp((x * (1.0 + beta) + n * math.log1p(-math.exp(-x))) / n)
 
 
-def read_targets(path=None):
-    path = Path(path or TARGETS)
+def targets_table(path, name):
+    """The table [name] of the targets file, or SizingError when the file or the table cannot be read."""
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"the targets file {path} does not exist") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"the targets file {path} cannot be read: {error}") from None
-    table = data.get("ptat")
+    table = data.get(name)
     if not isinstance(table, dict):
-        raise SizingError(f"{path} has no [ptat] table")
+        raise SizingError(f"{path} has no [{name}] table")
+    return table
+
+
+def read_targets(path=None):
+    path = Path(path or TARGETS)
+    table = targets_table(path, "ptat")
     targets = {}
     for key in ("vptat_mV", "ib_nA", "temp"):
         value = table.get(key)

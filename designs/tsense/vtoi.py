@@ -2,7 +2,6 @@
 the copies of IB that bias the amplifier, and the charge current that follows."""
 
 import math
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -10,7 +9,7 @@ from scipy.optimize import brentq, least_squares
 
 from fiemo import kit, spice
 
-from .ptat import TARGETS, SizingError, thermal_voltage
+from .ptat import TARGETS, SizingError, targets_table, thermal_voltage
 
 # The stack's unit finger. The study in doc/tsense_vtoi.md sets its inversion level: near weak inversion the
 # charge current copies IB's straightness, and a 2/2 um finger gave the smallest residual at tt, ss and ff.
@@ -38,15 +37,7 @@ SWEEP = (0.05, 0.95, 0.01)  # V, gate of the characterised unit
 def read_targets(path=None):
     """The [vtoi] table: the charge current and the amplifier tail current at tt, 27 °C, in nA."""
     path = Path(path or TARGETS)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"the targets file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"the targets file {path} cannot be read: {error}") from None
-    table = data.get("vtoi")
-    if not isinstance(table, dict):
-        raise SizingError(f"{path} has no [vtoi] table")
+    table = targets_table(path, "vtoi")
     targets = {}
     for key in ("charge_nA", "tail_nA"):
         value = table.get(key)

@@ -96,8 +96,9 @@ tsense_ptat's mirror unit, IB / 2 each, so the tail of 2 fingers carries IB.
 
 CT is sized for the capacitance at the charge path's node. The kit's cap_mim_m3_1 model, read from the kit's files,
 gives 2.0 fF/um² over the side plus 0.15 um, with no edge term. The array's met4 straps over its met3 tracks and the
-switches' drains add 9.3 % to the units, measured on the extracted cells at 873.7 fF for 799.2 fF of units, so the
-units are sized for 731.9 fF. The code takes the unit count and grid side within 2 % of that whose drawn array has
+switches' drains add 9.3 % to the units. That share was measured by `fiemo check tsense` on the working tree just
+before commit f81304e, when the units were still sized for 800 fF: the extracted cells gave 873.7 fF for 799.2 fF
+of units. The units are therefore sized for 731.9 fF. The code takes the unit count and grid side within 2 % of that whose drawn array has
 the least area.
 
 ## Study of the stack's inversion level
