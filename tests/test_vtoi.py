@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from fiemo import cli, spice
@@ -119,6 +120,40 @@ def test_choose_stays_within_the_finger_limit():
 
 
 # characterisation and sizes
+
+def model_curve(count=91):
+    gates = numpy.linspace(0.05, 0.95, count)
+    return gates, 4.8e-7 * vtoi.ekv((gates - 0.45) / (1.24 * UT))
+
+
+def test_fit_recovers_a_curve_drawn_from_the_model():
+    fit = vtoi.fit_ekv(*model_curve(), 27)
+    assert fit["vt"] == pytest.approx(0.45, abs=1e-4)
+    assert fit["n"] == pytest.approx(1.24, rel=1e-4)
+    assert fit["is"] == pytest.approx(4.8e-7, rel=1e-3)
+
+
+@pytest.mark.parametrize("miss, accepted", [(0.22, True), (0.28, False)])
+def test_fit_refuses_a_point_just_past_its_error_limit(miss, accepted):
+    gates, currents = model_curve()
+    currents[60] *= math.exp(miss)
+    if accepted:
+        assert vtoi.fit_ekv(gates, currents, 27)["fit_error"] <= vtoi.FIT_ERROR
+    else:
+        with pytest.raises(vtoi.SizingError, match="misses a point"):
+            vtoi.fit_ekv(gates, currents, 27)
+
+
+@pytest.mark.parametrize("above, accepted", [(10, True), (9, False)])
+def test_fit_needs_ten_points_over_ten_picoamperes(above, accepted):
+    gates, currents = model_curve()
+    currents[:-above] = 1e-12
+    if accepted:
+        assert vtoi.fit_ekv(gates, currents, 27)["fit_error"] <= vtoi.FIT_ERROR
+    else:
+        with pytest.raises(vtoi.SizingError, match="only 9"):
+            vtoi.fit_ekv(gates, currents, 27)
+
 
 def test_stack_finger_fits_the_ekv_model(tmp_path):
     fit = vtoi.characterise(tmp_path)

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 import numpy
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 from fiemo import kit, spice
 
@@ -32,6 +32,8 @@ DISCHARGE = {"dev": "nfet_01v8_lvt", "w": 0.5, "l": 16.0, "cascode_w": 4.0, "cas
 # Switches are off in one of the two states, so they follow the leakage rule: low threshold with L of 1 um.
 SWITCH = {"pdev": "pfet_01v8_lvt", "ndev": "nfet_01v8_lvt", "w": 1.0, "l": 1.0}
 SWEEP = (0.05, 0.95, 0.01)  # V, gate of the characterised unit
+LEAST_POINTS = 10
+FIT_ERROR = 0.25            # in the natural logarithm of the current, about 28 %
 
 
 def read_targets(path=None):
@@ -91,9 +93,17 @@ def characterise(folder, unit=None, corner="tt", temp=27):
     found = spice.run(deck, folder, [f"point_{index}" for index in range(count)], corner=corner, temp=temp)
     gates = numpy.linspace(start, stop, count)
     currents = numpy.array([found[f"point_{index}"] for index in range(count)])
+    return fit_ekv(gates, currents, temp)
+
+
+def fit_ekv(gates, currents, temp):
+    """Threshold, slope factor and specific current that fit the EKV model to a diode-connected finger's currents
+    (A) at its gate voltages (V), or SizingError when fewer than LEAST_POINTS pass 10 pA or a point misses by more
+    than FIT_ERROR in the logarithm."""
+    gates, currents = numpy.asarray(gates, dtype=float), numpy.asarray(currents, dtype=float)
     # fit from 10 pA up, where the model is in its subthreshold and moderate ranges
     used = currents > 1e-11
-    if used.sum() < 10:
+    if used.sum() < LEAST_POINTS:
         raise SizingError(f"the stack finger passes over 10 pA at only {used.sum()} gate voltages")
     ut = thermal_voltage(temp)
 
@@ -104,7 +114,7 @@ def characterise(folder, unit=None, corner="tt", temp=27):
     fit = least_squares(residuals, [0.4, 1.3, math.log(1e-7)], bounds=([-0.5, 1.0, -40], [1.5, 3.0, 0]))
     vt, n, log_is = fit.x
     worst = float(numpy.max(numpy.abs(fit.fun)))
-    if worst > 0.25:
+    if worst > FIT_ERROR:
         raise SizingError(f"the EKV fit of the stack finger misses a point by {100 * math.expm1(worst):.0f} %")
     return {"vt": float(vt), "n": float(n), "is": float(math.exp(log_is)), "fit_error": worst}
 
