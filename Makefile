@@ -33,6 +33,7 @@ benchmark: setup
 study: build
 	$(VENV)/bin/python study/kit_rings.py build/study/kit_rings study/kit_rings.txt
 	$(VENV)/bin/python study/vtoi_overdrive.py build/study/vtoi_overdrive study/vtoi_overdrive.txt
+	$(VENV)/bin/python study/cmp_crossings.py build/study/cmp_crossings study/cmp_crossings.txt
 
 clean:
 	rm -rf build

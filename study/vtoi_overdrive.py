@@ -18,7 +18,7 @@ import jinja2
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
 
-from tsense import build, vtoi  # noqa: E402
+from tsense import build, ekv, vtoi  # noqa: E402
 
 UNITS = ((4.0, 1.0), (2.0, 2.0), (1.0, 4.0), (0.5, 8.0), (0.42, 20.0))
 CORNERS = ("tt", "ss", "ff")
@@ -58,7 +58,7 @@ def sizing(unit, sizes, folder):
     w, l = unit
     varied = copy.deepcopy(sizes)
     stack = varied["vtoi"]["stack"]
-    fit = vtoi.characterise(folder / "unit", unit={"dev": stack["dev"], "w": w, "l": l})
+    fit = ekv.characterise(folder / "unit", {"dev": stack["dev"], "w": w, "l": l})
     predicted, temp = sizes["predicted"], sizes["targets"]["temp"]
     series, replica_series, found = vtoi.choose(fit, predicted["ib_nA"] * 1e-9, predicted["vptat_mV"] * 1e-3, temp,
                                                 sizes["vtoi"]["targets"]["charge_nA"] * 1e-9)

@@ -10,7 +10,7 @@ from fiemo import cli, spice
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
 
-from tsense import ptat, vtoi  # noqa: E402
+from tsense import ekv, ptat, vtoi  # noqa: E402
 
 TARGETS = "[vtoi]\ncharge_nA = 20\ntail_nA = 25\n"
 UT = ptat.thermal_voltage(27)
@@ -67,18 +67,18 @@ def test_build_fails_on_garbled_vtoi_targets(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("x", [-12.0, -3.0, 0.0, 2.5, 20.0])
 def test_ekv_inverse_undoes_ekv(x):
-    assert vtoi.ekv_inverse(float(vtoi.ekv(x))) == pytest.approx(x, abs=1e-9)
+    assert ekv.ekv_inverse(float(ekv.ekv(x))) == pytest.approx(x, abs=1e-9)
 
 
 def test_ekv_meets_its_weak_and_strong_asymptotes():
-    assert float(vtoi.ekv(-20)) == pytest.approx(math.exp(-20), rel=1e-3)
-    assert float(vtoi.ekv(60)) == pytest.approx(60 ** 2 / 4, rel=1e-9)
+    assert float(ekv.ekv(-20)) == pytest.approx(math.exp(-20), rel=1e-3)
+    assert float(ekv.ekv(60)) == pytest.approx(60 ** 2 / 4, rel=1e-9)
 
 
 @pytest.mark.parametrize("current", [0.0, -1.0, math.nan])
 def test_ekv_inverse_refuses_a_current_that_is_not_positive(current):
     with pytest.raises(vtoi.SizingError):
-        vtoi.ekv_inverse(current)
+        ekv.ekv_inverse(current)
 
 
 def test_weak_inversion_stack_copies_ib_times_the_drain_factor():
@@ -123,11 +123,11 @@ def test_choose_stays_within_the_finger_limit():
 
 def model_curve(count=91):
     gates = numpy.linspace(0.05, 0.95, count)
-    return gates, 4.8e-7 * vtoi.ekv((gates - 0.45) / (1.24 * UT))
+    return gates, 4.8e-7 * ekv.ekv((gates - 0.45) / (1.24 * UT))
 
 
 def test_fit_recovers_a_curve_drawn_from_the_model():
-    fit = vtoi.fit_ekv(*model_curve(), 27)
+    fit = ekv.fit_ekv(*model_curve(), 27)
     assert fit["vt"] == pytest.approx(0.45, abs=1e-4)
     assert fit["n"] == pytest.approx(1.24, rel=1e-4)
     assert fit["is"] == pytest.approx(4.8e-7, rel=1e-3)
@@ -138,10 +138,10 @@ def test_fit_refuses_a_point_just_past_its_error_limit(miss, accepted):
     gates, currents = model_curve()
     currents[60] *= math.exp(miss)
     if accepted:
-        assert vtoi.fit_ekv(gates, currents, 27)["fit_error"] <= vtoi.FIT_ERROR
+        assert ekv.fit_ekv(gates, currents, 27)["fit_error"] <= ekv.FIT_ERROR
     else:
         with pytest.raises(vtoi.SizingError, match="misses a point"):
-            vtoi.fit_ekv(gates, currents, 27)
+            ekv.fit_ekv(gates, currents, 27)
 
 
 @pytest.mark.parametrize("above, accepted", [(10, True), (9, False)])
@@ -149,14 +149,14 @@ def test_fit_needs_ten_points_over_ten_picoamperes(above, accepted):
     gates, currents = model_curve()
     currents[:-above] = 1e-12
     if accepted:
-        assert vtoi.fit_ekv(gates, currents, 27)["fit_error"] <= vtoi.FIT_ERROR
+        assert ekv.fit_ekv(gates, currents, 27)["fit_error"] <= ekv.FIT_ERROR
     else:
         with pytest.raises(vtoi.SizingError, match="only 9"):
-            vtoi.fit_ekv(gates, currents, 27)
+            ekv.fit_ekv(gates, currents, 27)
 
 
 def test_stack_finger_fits_the_ekv_model(tmp_path):
-    fit = vtoi.characterise(tmp_path)
+    fit = ekv.characterise(tmp_path, vtoi.STACK)
     assert 0.3 < fit["vt"] < 0.6
     assert 1.1 < fit["n"] < 1.6
     assert fit["fit_error"] < 0.25

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import jinja2
 
-from . import cap, cap_layout, ptat, ptat_layout, vtoi, vtoi_layout
+from . import cap, cap_layout, comparator, comparator_layout, ptat, ptat_layout, vtoi, vtoi_layout
 
 HERE = Path(__file__).parent
-CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap")
+CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap", "tsense_cmp_hi", "tsense_cmp_lo")
 # the layout script of each cell; its schematic template is CELL.spice.j2
-LAYOUTS = {"tsense_ptat": ptat_layout, "tsense_vtoi": vtoi_layout, "tsense_cap": cap_layout}
+LAYOUTS = {"tsense_ptat": ptat_layout, "tsense_vtoi": vtoi_layout, "tsense_cap": cap_layout,
+           "tsense_cmp_hi": comparator_layout.High, "tsense_cmp_lo": comparator_layout.Low}
 
 
 def netlist(sizes, path, cell):
@@ -27,6 +28,7 @@ def build(out):
     sizes = ptat.size(ptat.read_targets(), out / "sizing")
     sizes.update(vtoi.size(vtoi.read_targets(), sizes, out / "sizing"))
     sizes.update(cap.size(cap.read_targets()))
+    sizes.update(comparator.size(comparator.read_targets(), sizes, out / "sizing"))
     paths = {"sizes": ptat.write(sizes, out / "sizes.toml")}
     for cell in CELLS:
         paths[f"{cell}.spice"] = netlist(sizes, out / f"{cell}.spice", cell)

@@ -4,11 +4,9 @@ the copies of IB that bias the amplifier, and the charge current that follows.""
 import math
 from pathlib import Path
 
-import numpy
-from scipy.optimize import least_squares
+from fiemo import kit
 
-from fiemo import kit, spice
-
+from .ekv import characterise, ekv, ekv_inverse
 from .ptat import TARGETS, SizingError, targets_table, thermal_voltage
 
 # The stack's unit finger. The study in doc/tsense_vtoi.md sets its inversion level: near weak inversion the
@@ -31,9 +29,6 @@ SOURCE = {"dev": "pfet_01v8_lvt", "w": 1.0, "l": 16.0, "cascode_w": 4.0, "cascod
 DISCHARGE = {"dev": "nfet_01v8_lvt", "w": 0.5, "l": 16.0, "cascode_w": 4.0, "cascode_l": 2.0}
 # Switches are off in one of the two states, so they follow the leakage rule: low threshold with L of 1 um.
 SWITCH = {"pdev": "pfet_01v8_lvt", "ndev": "nfet_01v8_lvt", "w": 1.0, "l": 1.0}
-SWEEP = (0.05, 0.95, 0.01)  # V, gate of the characterised unit
-LEAST_POINTS = 10
-FIT_ERROR = 0.25            # in the natural logarithm of the current, about 28 %
 
 
 def read_targets(path=None):
@@ -50,73 +45,6 @@ def read_targets(path=None):
     if unknown:
         raise SizingError(f"{path}: [vtoi] has unknown keys {', '.join(unknown)}")
     return targets
-
-
-def ekv(x):
-    """The EKV interpolation F(x) = ln^2(1 + exp(x / 2)), weak inversion below x = 0 and strong above."""
-    return numpy.logaddexp(0.0, numpy.asarray(x, dtype=float) / 2) ** 2
-
-
-def ekv_inverse(i):
-    """x with F(x) = i."""
-    if not i > 0:
-        raise SizingError(f"a normalised current must be above 0, not {i!r}")
-    root = math.sqrt(i)
-    return 2 * (root + math.log(-math.expm1(-root)))
-
-
-def characterise(folder, unit=None, corner="tt", temp=27):
-    """Threshold, slope factor and specific current of one stack finger, fitted to the EKV model on a
-    diode-connected finger's current from one ngspice sweep. Returns {"vt": V, "n": -, "is": A}."""
-    unit = unit or STACK
-    model = kit.device(unit["dev"]).model
-    start, stop, step = SWEEP
-    deck = "\n".join([
-        "* stack finger, diode-connected",
-        "VG g 0 0.5",
-        f"XM g g 0 0 {model} w={unit['w']:g} l={unit['l']:g} nf=1",
-        ".control",
-        f"dc VG {start} {stop} {step}",
-        "let current = -i(VG)",
-        "let count = length(current)",
-        "echo points = $&count",
-        "let index = 0",
-        "while index < count",
-        "  let value = current[index]",
-        "  echo point_$&index = $&value",
-        "  let index = index + 1",
-        "end",
-        ".endc",
-        ".end",
-    ])
-    count = int(round((stop - start) / step)) + 1
-    found = spice.run(deck, folder, [f"point_{index}" for index in range(count)], corner=corner, temp=temp)
-    gates = numpy.linspace(start, stop, count)
-    currents = numpy.array([found[f"point_{index}"] for index in range(count)])
-    return fit_ekv(gates, currents, temp)
-
-
-def fit_ekv(gates, currents, temp):
-    """Threshold, slope factor and specific current that fit the EKV model to a diode-connected finger's currents
-    (A) at its gate voltages (V), or SizingError when fewer than LEAST_POINTS pass 10 pA or a point misses by more
-    than FIT_ERROR in the logarithm."""
-    gates, currents = numpy.asarray(gates, dtype=float), numpy.asarray(currents, dtype=float)
-    # fit from 10 pA up, where the model is in its subthreshold and moderate ranges
-    used = currents > 1e-11
-    if used.sum() < LEAST_POINTS:
-        raise SizingError(f"the stack finger passes over 10 pA at only {used.sum()} gate voltages")
-    ut = thermal_voltage(temp)
-
-    def residuals(p):
-        vt, n, log_is = p
-        return numpy.log(numpy.exp(log_is) * ekv((gates[used] - vt) / (n * ut))) - numpy.log(currents[used])
-
-    fit = least_squares(residuals, [0.4, 1.3, math.log(1e-7)], bounds=([-0.5, 1.0, -40], [1.5, 3.0, 0]))
-    vt, n, log_is = fit.x
-    worst = float(numpy.max(numpy.abs(fit.fun)))
-    if worst > FIT_ERROR:
-        raise SizingError(f"the EKV fit of the stack finger misses a point by {100 * math.expm1(worst):.0f} %")
-    return {"vt": float(vt), "n": float(n), "is": float(math.exp(log_is)), "fit_error": worst}
 
 
 def strings(fit, ib, vptat, temp, series, replica_series, width_ratio=1.0):
@@ -147,7 +75,7 @@ def size(targets, ptat_sizes, folder):
     """Every size of tsense_vtoi from the [vtoi] targets and tsense_ptat's sizes and predictions."""
     predicted, mirror = ptat_sizes["predicted"], ptat_sizes["mirror"]
     vptat, ib, temp = predicted["vptat_mV"] * 1e-3, predicted["ib_nA"] * 1e-9, ptat_sizes["targets"]["temp"]
-    fit = characterise(Path(folder) / "stack_unit", temp=temp)
+    fit = characterise(Path(folder) / "stack_unit", STACK, temp=temp)
     series, replica_series, found = choose(fit, ib, vptat, temp, targets["charge_nA"] * 1e-9)
 
     # copies of IB
