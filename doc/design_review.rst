@@ -5,10 +5,12 @@ The first table holds the findings of the design review record of the converter 
 failing case, its severity, the fix taken into the plan and the test or run that covers it. The second table
 holds the cases of a second review of the plan, read from the plan and the specification without simulation.
 The third holds the findings of the review of the changed plan, the fourth those found while building
-``tsense_ptat``, the fifth the finding measured after it landed, and the sixth those found while building
-``tsense_vtoi`` and ``tsense_cap``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are
-listed in ``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed
-in ``doc/tsense_vtoi.md``.
+``tsense_ptat``, the fifth the finding measured after it landed, the sixth those found while building
+``tsense_vtoi`` and ``tsense_cap``, and the seventh those found while building the comparators ``tsense_cmp_hi``
+and ``tsense_cmp_lo``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
+``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed in
+``doc/tsense_vtoi.md``. Run 5 is ``.ci/run`` on a clean clone of commit 8925af5, whose figures are listed in
+``doc/tsense_cmp.md``.
 
 Architecture findings
 ---------------------
@@ -65,8 +67,13 @@ Architecture findings
      - Breaks a cell row and takes residual margin.
      - The budget becomes 0.6 µs and about 25 mV, and 0.35 °C of the 1.0 °C residual is assigned to the
        comparators.
-     - The comparator issue will cover it with a ramp bench at the five corners at 0 and 50 °C that prints the
-       delay and both trip points. Not run yet.
+     - Covered for the cells by the comparator bench on the extracted tsense_ptat, tsense_cmp_hi and
+       tsense_cmp_lo, which prints the delay at 25 mV/µs and both trip points from a 1 mV/µs triangle at the five
+       corners at 0 and 50 °C. Run 5: delays −0.058 to 0.459 µs (tsense_cmp_hi) and 0.088 to 0.505 µs
+       (tsense_cmp_lo) against 0.6 µs, hysteresis 17.6 to 21.5 and 28.9 to 33.1 mV. Each comparator's share of the
+       residual, from its lag at the converter's slope over 0 to 50 °C, is 0.067 to 0.102 °C and 0.052 to
+       0.089 °C at tt, ss and ff, 0.191 °C for both at tt against their 0.35 °C. The delays stay under 0.6 µs
+       because the active trip lies 12 to 17 mV ahead of each reference by design (finding K1).
    * - R5. Native-biased references
      - nfet_03v3_nvt is modelled only for L from 0.5 to 0.908 µm, and L = 2 µm stops ngspice. A 0.42/0.9 µm
        native device at zero gate-source voltage passes 1.3 nA at fs, 0 °C and 586 nA at sf, 50 °C, a spread of
@@ -95,8 +102,12 @@ Architecture findings
      - Takes supply margin, and blocks supply_corners with short lvt pfets.
      - The corner budget is worked at sf and fs, 50 °C. Every device that is off in a static state is a
        regular-threshold device or a low-threshold device with L of at least 1 µm.
-     - The assembled converter's issue will cover it with the oscillator bench at sf and fs, 50 °C, together
-       with a DC leakage run of each cell at fs, 50 °C. Not run yet.
+     - For the comparators, every device that is off in a static state is regular-threshold or a low-threshold
+       device of at least 1 µm, held by
+       ``tests/test_comparator.py::test_devices_off_in_a_static_state_follow_the_leakage_rule``, and each cell's
+       supply current over the converter's ramp holds its row at all five corners at 50 °C (run 5: at most
+       96.8 nA for tsense_cmp_hi and 87.2 nA for tsense_cmp_lo, against 120 nA). The oscillator bench at sf and
+       fs, 50 °C and the DC leakage run of each cell wait for the assembled converter.
    * - R8. Committed sizing table
      - With the generated table committed, a change of K in the sizing code leaves the built netlist and GDS
        on the old sizes. A fault patch in the sizing code then changes nothing that is built.
@@ -332,3 +343,59 @@ Findings of the tsense_vtoi and tsense_cap work
      - Takes area margin.
      - None yet. The long devices and their dummies set the width of four cells.
      - The area row of the assembled converter. Not run yet.
+
+Found while building the comparators
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1. The comparators' schematic speed does not survive extraction
+     - The first drawn tsense_cmp_hi, with a 12.5 nA tail, a 25 nA decision stage and a 6:5 pair of 1/2 µm
+       fingers, took 0.20 µs on its schematic at tt, 27 °C and 1.49 µs once extracted, and the first
+       tsense_cmp_lo did not trip within 2 µs. The extracted wiring put 16 to 21 fF on the preamplifier's outputs
+       and 11 fF on the decision nodes, several times the devices' own. These figures come from ``signoff sim`` of
+       the comparator bench on the working tree before commit 8925af5.
+     - Breaks the delay rows.
+     - Layouts drawn for the signal nets, which now carry 3.7 to 8.3 fF. Decision current raised (twice the tail
+       in tsense_cmp_hi, the whole 62.8 nA tail in tsense_cmp_lo), a buffer mirror of 1:4, and the active trip
+       set ahead of the reference by one extra input finger on the ramp's side.
+     - Rows ``cmp_hi_delay`` and ``cmp_lo_delay``, run 5. The lower limit of −0.6 µs is added, since at fast
+       corners the lead can outrun the propagation delay (−0.058 µs at ff, 50 °C).
+   * - K2. A pfet decision stage is either slow or leaky
+     - With the pair's currents copied into a pfet decision stage, as tsense_cmp_lo was first built, regular
+       pfet_01v8 devices swing the decision nodes by about 0.8 V. On the schematic with lumped capacitors standing
+       in for the first layout's wiring, its delay at ss, 0 °C stayed near 0.74 µs. pfet_01v8_lvt devices of
+       1 µm moved the active trip to 20 mV at ff, 50 °C and 31 mV at fs, 50 °C, where their leakage holds up the
+       off side, and the hysteresis fell to 4.6 mV at fs, 50 °C.
+     - Breaks the delay or trip rows.
+     - Both decision stages are nfets. tsense_cmp_lo's pfet pair is loaded directly by its nfet_01v8_lvt
+       decision stage.
+     - Rows ``cmp_lo_delay``, ``cmp_lo_trip`` and ``cmp_lo_hysteresis`` at all five corners, run 5.
+   * - K3. tsense_cmp_lo's pair runs out of drain voltage at fs, 50 °C
+     - With 1/1 µm pfet fingers the tail sat at 0.49 V and the decision stage's diodes at 0.44 V at fs, 50 °C, so
+       the pair ran in triode and the hysteresis fell to 1.4 mV on the schematic.
+     - Breaks the hysteresis and trip rows at fs.
+     - The pair's fingers are 0.5/2 µm, whose larger source-gate voltage lifts the tail.
+     - Row ``cmp_lo_hysteresis`` at fs, 50 °C, run 5: 28.9 mV.
+   * - K4. The share needs the lag to the nanosecond
+     - 1 ns of lag is 0.004 % of the period, about 0.013 °C of reading. On the schematic, lag ramps at a 10 ns
+       step gave shares of 0.080 and 0.101 °C from step noise, where 1 and 2 ns steps agreed within 0.001 °C.
+     - Voids the share rows.
+     - The lag ramps run at a 2 ns step from 70 mV short of the reference, and the temperature sweep runs only
+       where a share row asks for it with ``share_sweep = 1``, which keeps CI's time.
+     - ``study/cmp_crossings.txt``: halving the step on the extracted cells moved the tt shares by 0.0009 and
+       0.0007 °C.
+   * - K5. The comparators are larger than planned
+     - The two cells take 3,761.8 µm² against the plan's 2,400 µm², and with tsense_ptat, tsense_vtoi and
+       tsense_cap the five cells take 17,393.6 µm² of the 20,000 µm² row.
+     - Takes area margin.
+     - None yet. The 8 µm bias fingers and sinks with their dummies set both cells' width; drawing them in two
+       rows would narrow them.
+     - The area row of the assembled converter, on the pending list.

@@ -117,9 +117,10 @@ def main(argv):
     lines += table(rows)
     lines += ["", "## Crossings", ""]
     lines += table(crossings)
-    lines += ["", "## References 50 mV either side, at each comparator's slowest point", ""]
+    lines += ["", "## References 50 mV either side, at each comparator's slowest point"]
     for kind, (parameter, _level) in LEVELS.items():
         own = [result for result in shifted if parameter in result[0][3]]
+        lines += ["", f"### tsense_cmp_{kind}", ""]
         lines += table(own, (kind,), lambda point: f"{point[0]}, {point[1]} °C, {point[2]:g} V, "
                                                    f"{point[3][parameter]:g} V reference")
     lines += ["", "## Share at tt with the time step halved", "",

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from fiemo import audit, kit
-from fiemo.primitive import PrimitiveError
+from fiemo.primitive import PrimitiveError, pins
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
@@ -69,14 +69,8 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
     kind, gds = drawn
     layout = read(gds)
     top = layout.cell(COMPARATORS[kind].name)
-    found = set()
-    for name in kit.LABELS:
-        metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
-        for text in top.shapes(layout.layer(*kit.LABELS[name])).each():
-            point = text.text.trans.disp
-            if not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
-                found.add(text.text.string)
-    assert set(comparator_layout.PORTS) <= found
+    found = pins(top, comparator_layout.PORTS, layers=tuple(kit.LABELS))
+    assert all(found.values()), [port for port, shapes in found.items() if not shapes]
 
 
 def test_layout_passes_its_audit(drawn):

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from fiemo import audit, kit
+from fiemo.primitive import pins
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
@@ -56,14 +57,8 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(gds):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(vtoi_layout.NAME)
-    found = set()
-    for name in kit.LABELS:
-        metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
-        for text in top.shapes(layout.layer(*kit.LABELS[name])).each():
-            point = text.text.trans.disp
-            if not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
-                found.add(text.text.string)
-    assert set(vtoi_layout.PORTS) <= found
+    found = pins(top, vtoi_layout.PORTS, layers=tuple(kit.LABELS))
+    assert all(found.values()), [port for port, shapes in found.items() if not shapes]
 
 
 def test_layout_passes_its_audit(gds):

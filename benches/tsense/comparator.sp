@@ -137,7 +137,7 @@ echo lo_trip = $&lo_trip
 
 * Delay from the reference's crossing to OUTB's 50 % point, the input ramping at 25 mV/us from 70 mV short, past
 * the far trip point so that the run starts at rest. A step of 2 ns holds the crossing time to about 0.5 ns, which
-* the share needs: 1 ns of lag moves the reading by about 0.014 C.
+* the share needs: 1 ns of lag moves the reading by about 0.013 C.
 alter @vinhigh[pwl] = [ 0 $high_before 4.4u $high_after ]
 alter @vinlow[pwl] = [ 0 $low_before 4.4u $low_after ]
 tran 2n 4.4u 0 2n

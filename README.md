@@ -7,12 +7,13 @@ the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter a
 counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
 
 This release holds the three primitives of the specification, Pair, Mirror and CapArray, and the converter's first
-three cells: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
-sink, and the timing capacitor `tsense_cap`. The primitives are drawn in twelve configurations, audited for their
-rings, gate ties and dummy capacitor plates, and signed off by `signoff/primitives.toml`. The three cells are sized,
-drawn and signed off by `signoff/tsense.toml`, which also holds the converter's locked rows that wait for the rest
-of the converter. The manuals are `doc/primitives.md`, `doc/tsense_ptat.md` and `doc/tsense_vtoi.md`, and the
-design review findings with their coverage are in `doc/design_review.rst`.
+five cells: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
+sink, the timing capacitor `tsense_cap`, and the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`. The primitives
+are drawn in twelve configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
+`signoff/primitives.toml`. The five cells are sized, drawn and signed off by `signoff/tsense.toml`, which also holds
+the converter's locked rows that wait for the rest of the converter. The manuals are `doc/primitives.md`,
+`doc/tsense_ptat.md`, `doc/tsense_vtoi.md` and `doc/tsense_cmp.md`, and the design review findings with their
+coverage are in `doc/design_review.rst`.
 
 ## Getting started
 
