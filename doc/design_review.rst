@@ -399,3 +399,12 @@ Found while building the comparators
      - None yet. The 8 µm bias fingers and sinks with their dummies set both cells' width; drawing them in two
        rows would narrow them.
      - The area row of the assembled converter, on the pending list.
+   * - K6. Pair's bus arrangement loads the preamplifier's outputs
+     - fiemo's Pair runs the DA and DB buses side by side with the source bus along the whole row. In the first
+       comparator layouts, 11- and 15-finger pairs made 38.7 and 50 µm buses, and P1 and P2 carried 16 to 21 fF,
+       about half of it coupling to each other and to TAIL (the same ``signoff sim`` runs as K1).
+     - Breaks the delay rows through K1.
+     - The comparators' input pairs are drawn by ``designs/tsense/packing.py``'s Strand in Pair's common-centroid
+       order, with the drain buses a track apart below the row and the tail's bus above it. The fix at the
+       primitive's depth, a Pair option with the drains on opposite sides, is not made.
+     - The wiring table of run 5 in ``doc/tsense_cmp.md``: P1 and P2 at 4.6 to 8.3 fF.

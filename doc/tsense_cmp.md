@@ -225,7 +225,10 @@ Each transistor group is a cell of its own with its ring, and the rings are list
 few femtofarads on their signal nets, so those cells lie next to one another in the order the signal flows: the input
 pair over the row of loads and buffer mirror over the decision stage, with the inverters beside them. D1, D2, E and O
 cross the short gap between two rows on met2. The bias cells and the slow nets' met3 tracks lie apart, and every port
-is labelled on met3.
+is labelled on met3. The sink of tsense_cmp_hi is fiemo's Mirror. The input pairs and the small devices are rows
+of `designs/tsense/packing.py`'s Strand, which draws single fingers on fiemo's own row planner, the pairs in the
+common-centroid order that Pair uses. Pair itself runs both drain buses beside the source bus along the whole row,
+which in the first layout put 16 to 21 fF on P1 and P2 (design review finding K6).
 
 | Cell | W × H, µm | µm² | Plan, µm² |
 |---|---|---|---|
@@ -250,7 +253,9 @@ The extracted wiring on the signal nets of run 5, summed over every capacitor on
 
 ## Not met or not run
 
-The area of the two cells is over the plan, as above. No mismatch samples were run, so the trip points are systematic
+The area of the two cells is over the plan, as above. The input pairs are not drawn by the Pair primitive, for the reason above; a Pair
+option that lays the drains on opposite sides of the row would let them be, and Strand also overlaps the Devices
+class that tsense_vtoi's layout uses. Neither has been merged. No mismatch samples were run, so the trip points are systematic
 only; the decision devices of tsense_cmp_hi are 0.42/0.35 µm and carry most of its random offset. The bench runs at
 1.0 V, apart from the crossing runs at 0.9 V. The references are bench sources, and the cells' load on them is not
 yet measured against tsense_ref. The comparators' leakage at fs and sf, 50 °C is inside their supply rows, but the
