@@ -1,8 +1,9 @@
 * tsense_cmp_hi and tsense_cmp_lo on tsense_ptat's bias: trip points, hysteresis, delay, supply current, output levels and each comparator's share of the residual
 
 * The references are bench sources until tsense_ref exists. Every input level below is set from them. The lag
-* sweep behind each comparator's share runs only where a row asks for it with share_sweep = 1.
-.param high_reference=0.6 low_reference=0.3 share_sweep=0
+* sweep behind each comparator's share runs only where a row asks for it with share_sweep = 1, and the output edges
+* that the latch bench's inputs follow only where a run sets edges = 1.
+.param high_reference=0.6 low_reference=0.3 share_sweep=0 edges=0
 
 vsupply vdd 0 {vdd}
 vout iout 0 0.4
@@ -17,6 +18,7 @@ vreflow reflow 0 {low_reference}
 vinhigh inhigh 0 pwl(0 {high_reference - 0.1} 1 {high_reference - 0.1})
 vinlow inlow 0 pwl(0 {low_reference + 0.1} 1 {low_reference + 0.1})
 vsweep sweep 0 {share_sweep}
+vedges edges 0 {edges}
 xhigh vddhigh 0 inhigh refhigh pbias outhigh tsense_cmp_hi
 xlow vddlow 0 inlow reflow pbias outlow tsense_cmp_lo
 * a latch input with its wiring
@@ -30,6 +32,12 @@ let half = v(vdd) / 2
 set half = $&half
 let asked = v(sweep)
 set sweep_asked = $&asked
+let asked = v(edges)
+set edges_asked = $&asked
+let level = 0.1 * v(vdd)
+set tenth = $&level
+let level = 0.9 * v(vdd)
+set ninth = $&level
 
 * input levels from the references, held as variables since each analysis starts a plot of its own
 let high = v(refhigh)
@@ -58,6 +66,14 @@ let level = low + 0.07
 set low_before = $&level
 let level = low - 0.04
 set low_after = $&level
+let level = high - 0.06
+set high_rest = $&level
+let level = high + 0.04
+set high_past = $&level
+let level = low + 0.07
+set low_rest = $&level
+let level = low - 0.03
+set low_past = $&level
 let level = low - 0.015
 set bottom = $&level
 let level = high + 0.015
@@ -179,6 +195,34 @@ if $sweep_asked > 0.5
     echo lag hi $celsius $&hi_lag
     echo lag lo $celsius $&lo_lag
   end
+end
+
+* OUTB's edges from 10 to 90 % of the supply, in ns, at 25 mV/us: asserting from rest, then releasing from the
+* tripped state. Each run starts outside the hysteresis band, so that its operating point takes the intended state,
+* and goes on 30 to 40 mV past the reference.
+if $edges_asked > 0.5
+  alter @vinhigh[pwl] = [ 0 $high_rest 4u $high_past ]
+  alter @vinlow[pwl] = [ 0 $low_rest 4u $low_past ]
+  tran 0.5n 4u 0 0.5n
+  meas tran hi_assert_from when v(outhigh) = $ninth fall = 1
+  meas tran hi_assert_to when v(outhigh) = $tenth fall = 1
+  meas tran lo_assert_from when v(outlow) = $ninth fall = 1
+  meas tran lo_assert_to when v(outlow) = $tenth fall = 1
+  let hi_assert_edge = (hi_assert_to - hi_assert_from) * 1e9
+  let lo_assert_edge = (lo_assert_to - lo_assert_from) * 1e9
+  echo hi_assert_edge = $&hi_assert_edge
+  echo lo_assert_edge = $&lo_assert_edge
+  alter @vinhigh[pwl] = [ 0 $high_past 4u $high_rest ]
+  alter @vinlow[pwl] = [ 0 $low_past 4u $low_rest ]
+  tran 0.5n 4u 0 0.5n
+  meas tran hi_release_from when v(outhigh) = $tenth rise = 1
+  meas tran hi_release_to when v(outhigh) = $ninth rise = 1
+  meas tran lo_release_from when v(outlow) = $tenth rise = 1
+  meas tran lo_release_to when v(outlow) = $ninth rise = 1
+  let hi_release_edge = (hi_release_to - hi_release_from) * 1e9
+  let lo_release_edge = (lo_release_to - lo_release_from) * 1e9
+  echo hi_release_edge = $&hi_release_edge
+  echo lo_release_edge = $&lo_release_edge
 end
 .endc
 .end
