@@ -1,13 +1,16 @@
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
-from designs.tsense import latch_model
-from designs.tsense.latch_model import ModelError
 from fiemo import spice
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "designs"))
+
+from tsense import latch_model  # noqa: E402
+from tsense.latch_model import ModelError  # noqa: E402
 CORE = latch_model.CORE_DELAY
 
 # Round figures whose model works out by hand: thresholds at half the supply, so that no input offset enters.
