@@ -6,11 +6,12 @@ failing case, its severity, the fix taken into the plan and the test or run that
 holds the cases of a second review of the plan, read from the plan and the specification without simulation.
 The third holds the findings of the review of the changed plan, the fourth those found while building
 ``tsense_ptat``, the fifth the finding measured after it landed, the sixth those found while building
-``tsense_vtoi`` and ``tsense_cap``, and the seventh those found while building the comparators ``tsense_cmp_hi``
-and ``tsense_cmp_lo``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
+``tsense_vtoi`` and ``tsense_cap``, the seventh those found while building the comparators ``tsense_cmp_hi``
+and ``tsense_cmp_lo``, and the eighth those found while building the latch ``tsense_latch``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
 ``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed in
 ``doc/tsense_vtoi.md``. Run 5 is ``.ci/run`` on a clean clone of commit 8925af5, whose figures are listed in
-``doc/tsense_cmp.md``.
+``doc/tsense_cmp.md``. Run 8 is ``.ci/run`` on a clean clone of commit 87446ad, whose figures are listed in
+``doc/tsense_latch.md``.
 
 Architecture findings
 ---------------------
@@ -106,8 +107,12 @@ Architecture findings
        device of at least 1 µm, held by
        ``tests/test_comparator.py::test_devices_off_in_a_static_state_follow_the_leakage_rule``, and each cell's
        supply current over the converter's ramp holds its row at all five corners at 50 °C (run 5: at most
-       96.8 nA for tsense_cmp_hi and 87.2 nA for tsense_cmp_lo, against 120 nA). The oscillator bench at sf and
-       fs, 50 °C and the DC leakage run of each cell wait for the assembled converter.
+       96.8 nA for tsense_cmp_hi and 87.2 nA for tsense_cmp_lo, against 120 nA). For the latch, every device is
+       a regular nfet_01v8 or pfet_01v8, held by
+       ``tests/test_latch.py::test_every_device_is_regular_and_short``, and its static current in each state
+       holds 1 nA at tt, 27 °C (run 8: 0.030 nA set, 0.074 nA reset) and 20 nA at all five corners at 50 °C (run
+       8: at most 3.52 nA, at fs). The oscillator bench at sf and fs, 50 °C and the DC leakage run of each cell
+       wait for the assembled converter.
    * - R8. Committed sizing table
      - With the generated table committed, a change of K in the sizing code leaves the built netlist and GDS
        on the old sizes. A fault patch in the sizing code then changes nothing that is built.
@@ -408,3 +413,64 @@ Found while building the comparators
        order, with the drain buses a track apart below the row and the tail's bus above it. The fix at the
        primitive's depth, a Pair option with the drains on opposite sides, is not made.
      - The wiring table of run 5 in ``doc/tsense_cmp.md``: P1 and P2 at 4.6 to 8.3 fF.
+
+Found while building the latch
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. The latch has no preferred state of its own
+     - On a schematic prototype of the latch with its switch loads as lumped devices, not committed, a 10 µs
+       supply ramp with both inputs released left it set, the discharge state, at 8 of the 10 points of five
+       corners at 0 and 50 °C. Widening the pull-ups of Y's gate two to four times and the pull-downs of X's two
+       to three times did not make the charge state dependable, and at sf, 0 °C the skewed latch came up set
+       where the plain one had not.
+     - Would block start-up if nothing asserted RESETB during the ramp.
+     - The latch is not skewed. The charge state at power-up comes from tsense_cmp_lo, which asserts RESETB
+       while VCT lies below RefLow.
+     - Row ``latch_start`` at all five corners at 0 and 50 °C, run 8 (at most 16.7 µV from the charge-state
+       levels), and the power-up case of the model comparison. The comparators' outputs during the ramp wait for
+       the startup bench of the assembled converter.
+   * - L2. The kit's narrow devices carry much less current for each micrometre
+     - Sized from the sweep of a 1 µm device, Q's pfet of 0.42 µm was predicted to rise in 6.66 ns at sf, 0 °C,
+       and stepped alone into that load it took 12.6 ns (working tree). At sf, 0 °C a pfet_01v8 of 0.42 µm gives
+       2.5 µA/µm at full drive against 5.0 µA/µm at 1 µm, and at fs, 0 °C an nfet_01v8 gives 18 against
+       33 µA/µm.
+     - Degrades the sizing: edges up to twice the prediction.
+     - The sizing sweeps each width of a fixed list on its own at every corner and temperature and picks the
+       narrowest that meets the edge target.
+     - ``tests/test_latch.py::test_a_stepped_inverter_agrees_with_the_prediction_at_the_slowest_corner``, within
+       15 % (0.6 to 1.9 % on the working tree), and
+       ``test_a_narrow_device_weaker_for_its_width_is_passed_over``.
+   * - L3. An ngspice warning can land inside a printed figure
+     - A sizing deck that ran more than one dc analysis printed the BSIM parameter warnings of a later one on
+       stderr in the middle of the figures already printed, splitting ``drive_p_1500_0_15`` across them, and
+       fiemo's runner, which reads stdout and stderr together, found the figure missing.
+     - Breaks the build.
+     - Each drive deck runs one dc analysis, sweeping the nfets and pfets together, and prints its figures after
+       it. The fix at the runner's depth, reading stderr apart, is not made.
+     - Every build, which fails when a figure is missing.
+   * - L4. X and Y carry twice the wiring first allowed
+     - The sizing first allowed 3 fF of wiring on each node. The drawn latch put 5.4 and 5.9 fF on X and Y, whose
+       risers run beside the inputs' between the two banks, and the layout drawn since puts 5.7 and 5.9 fF.
+     - Degrades the edge prediction.
+     - The allowance is 6 fF on every node.
+     - The extracted wiring table in ``doc/tsense_latch.md``, which holds the layout of run 8's commit.
+       At width sets that break the banks into four or five rows, the layout's X and Y reach 6.7 fF; no test
+       holds the extracted wiring to the allowance.
+   * - L5. The comparators' releasing edges are slower than their asserting ones
+     - The first latch bench drove both input edges in 25 ns. The comparators' OUTB rises in up to 72.8 ns from
+       10 to 90 % as it releases, against at most 15.9 ns as it asserts (tsense_cmp_hi at ss, 0 °C).
+     - Degrades the model comparison: a model made from falling edges read the release-first cases 15 to 17 ns
+       early (16.6 ns against the 20 ns row, working tree).
+     - Inputs fall in 25 ns and rise in 100 ns in both latch benches, and each input bridge of the model takes
+       its rising delay from the latch's release-first delays.
+     - Rows ``latch_model_states`` and ``latch_model_edges``, run 8 (0 states and 0.37 ns); the edges of
+       ``benches/tsense/comparator.sp`` with ``edges = 1`` in ``doc/tsense_latch.md``.

@@ -7,13 +7,14 @@ the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter a
 counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
 
 This release holds the three primitives of the specification, Pair, Mirror and CapArray, and the converter's first
-five cells: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
-sink, the timing capacitor `tsense_cap`, and the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`. The primitives
-are drawn in twelve configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
-`signoff/primitives.toml`. The five cells are sized, drawn and signed off by `signoff/tsense.toml`, which also holds
+six cells: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
+sink, the timing capacitor `tsense_cap`, the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`, and the NAND SR
+latch `tsense_latch` with its output inverters and its XSPICE model. The primitives are drawn in twelve
+configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
+`signoff/primitives.toml`. The six cells are sized, drawn and signed off by `signoff/tsense.toml`, which also holds
 the converter's locked rows that wait for the rest of the converter. The manuals are `doc/primitives.md`,
-`doc/tsense_ptat.md`, `doc/tsense_vtoi.md` and `doc/tsense_cmp.md`, and the design review findings with their
-coverage are in `doc/design_review.rst`.
+`doc/tsense_ptat.md`, `doc/tsense_vtoi.md`, `doc/tsense_cmp.md` and `doc/tsense_latch.md`, and the design review
+findings with their coverage are in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -57,6 +58,10 @@ sizes the cells of the converter that exist so far from `designs/tsense/targets.
 the schematic netlist and the layout of each under `build/tsense/`. Nothing outside `build/` is written, and no
 generated size table is committed. `fiemo check tsense` audits the layouts against their ring lists in
 `designs/tsense/` and runs `signoff run signoff/tsense.toml`.
+
+The latch's XSPICE model `designs/tsense/tsense_latch_model.spice` and the bench figures it is made from,
+`designs/tsense/tsense_latch_figures.txt`, are committed. `make latch-model` remakes both from the latch bench on
+the extracted cells at tt and 27 °C, and the latch_model bench holds the model to the extracted latch.
 
 ## Layout
 
