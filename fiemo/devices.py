@@ -17,6 +17,10 @@ MIN_PITCH = max(GATE_PAD + rule("poly.2"), M1_STRIP + rule("m1.2"))
 INNER = up(CONTACT + 2 * rule("licon.11"), 2 * STEP)
 OUTER = up(rule("licon.11") + CONTACT + rule("licon.5c"), 2 * STEP)
 BREAK = rule("difftap.3")
+THICK_BREAK = rule("difftap.15a")
+# The thick-oxide marker also covers the tip implant, which encloses n diffusion by more than difftap.22 asks.
+THICK_MARGIN = max(rule("difftap.22"), rule("hvntm.3"))
+THICK_KEEP = up(rule("hvi.2a") // 2)
 GATE_CONTACT_GAP = nm(0.30)                         # diffusion edge to poly contact, past licon.14 and the implant
 BUS = nm(0.40)
 BUS_PITCH = nm(0.68)
@@ -90,10 +94,18 @@ def orient(devices, source, drains, gates):
     return best[1]
 
 
-def plan_row(fingers, w, l, dummies, apart=()):
+def island_space(device):
+    """Diffusion spacing between the islands of a row of device, or of a thin-oxide row when device is None."""
+    return THICK_BREAK if device is not None and device.thick else BREAK
+
+
+def plan_row(fingers, w, l, dummies, apart=(), device=None):
     """Place the fingers and the dummy groups at each end along x. Dummies are islands of their own, and so is
-    each finger whose index is in apart."""
+    each finger whose index is in apart. A thick-oxide device must be given, for its wider island spacing."""
+    if device is not None and device.thick and l < rule("poly.13"):
+        raise ValueError(f"{device.name} needs a gate of at least {kit.RULES['poly.13']:g} um, not {l / 1000:g} um")
     inner = max(INNER, up(MIN_PITCH - l, 2 * STEP))
+    space = island_space(device)
     rail = "dummy"
     placed, strips, islands = [], [], []
 
@@ -110,7 +122,7 @@ def plan_row(fingers, w, l, dummies, apart=()):
             strips.append(Strip(finger.right, x, x + width, finger.dummy))
             x += width
         islands.append((start, x))
-        return x + BREAK
+        return x + space
 
     groups, current = [], []
     for number, finger in enumerate(fingers):
@@ -155,7 +167,26 @@ class Row:
         left, right = self.plan.islands[0][0], self.plan.islands[-1][1]
         bottom = min([self.bus_y(net) - BUS // 2 for net in self.below] + [-nm(0.45)])
         top = max([self.bus_y(net) + BUS // 2 for net in self.above] + [self.plan.w + nm(0.56)])
-        return left, bottom, right, top
+        return self.kept(left, bottom, right, top)
+
+    def kept(self, left, bottom, right, top):
+        """The extent grown, for a thick-oxide row, to half the hvi spacing above and below its marker.
+
+        Rows of one cell are stacked a small gap apart, so each row keeps that half inside its own extent and
+        two markers never come closer than hvi.2a. Sideways the ring's clearance already leaves difftap.23."""
+        if not self.device.thick:
+            return left, bottom, right, top
+        _left, marker_bottom, _right, marker_top = self.thick_marker()
+        return left, min(bottom, marker_bottom - THICK_KEEP), right, max(top, marker_top + THICK_KEEP)
+
+    def gate_top(self):
+        """Top of the poly pads over the gate contacts."""
+        return self.plan.w + GATE_CONTACT_GAP + CONTACT + rule("licon.8a")
+
+    def thick_marker(self):
+        """The hvi box: round every island and, since poly must not cross its edge, over every gate and pad."""
+        left, right = self.plan.islands[0][0], self.plan.islands[-1][1]
+        return left - THICK_MARGIN, -THICK_MARGIN, right + THICK_MARGIN, self.gate_top() + THICK_MARGIN
 
     def draw(self, canvas):
         plan, w, l = self.plan, self.plan.w, self.plan.l
@@ -167,16 +198,18 @@ class Row:
         left, right = plan.islands[0][0], plan.islands[-1][1]
         enclosure = rule("nsd.5a")
         canvas.box("nsdm" if polarity == "n" else "psdm", left - enclosure, -enclosure, right + enclosure, w + enclosure)
-        if self.device.threshold == "lvt":
+        if self.device.threshold in ("lvt", "native"):
             margin = rule("lvtn.4b")
             canvas.box("lvtn", left - margin, -margin, right + margin, w + margin)
+        if self.device.thick:
+            self.thick_markers(canvas)
 
         # gates and their contacts
         contact_bottom = w + GATE_CONTACT_GAP
         contact_y = contact_bottom + CONTACT // 2
         pad_width = max(l, GATE_PAD)
         pad_bottom = contact_bottom - rule("licon.8a")
-        pad_top = contact_bottom + CONTACT + rule("licon.8a")
+        pad_top = self.gate_top()
         li_bottom, li_top = contact_bottom - nm(0.09), contact_bottom + CONTACT + nm(0.09)
         for finger in plan.fingers:
             x = finger.centre(l)
@@ -223,6 +256,22 @@ class Row:
             y = self.bus_y(net)
             canvas.box("met2", left, y - BUS // 2, right, y + BUS - BUS // 2)
             self.pins[net] = ("met2", (left + right) // 2, y)
+
+    def thick_markers(self, canvas):
+        """hvi over the row, hvntm over n diffusion, and for a native device LVID round every gate."""
+        plan, w, l = self.plan, self.plan.w, self.plan.l
+        gaps = [after[0] - before[1] for before, after in zip(plan.islands, plan.islands[1:])]
+        if any(gap < THICK_BREAK for gap in gaps):
+            raise ValueError(f"the islands of a {self.device.name} row stand closer than difftap.15a; "
+                             f"plan the row with its device")
+        canvas.box("hvi", *self.thick_marker())
+        if self.device.polarity == "n":
+            margin = rule("hvntm.3")
+            canvas.box("hvntm", plan.islands[0][0] - margin, -margin, plan.islands[-1][1] + margin, w + margin)
+        if self.device.threshold == "native":
+            margin = rule("lvid")
+            for finger in plan.fingers:
+                canvas.box("lvid", finger.edge - margin, -margin, finger.edge + l + margin, w + margin)
 
     def riser(self, canvas, x, end, net, downward=False):
         """A met1 strip from a contact to its net's bus, with a via there."""

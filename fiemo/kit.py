@@ -29,6 +29,9 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "lvid": (81, 60),
     "hvtp": (78, 44),
     "polyres": (66, 13),
     "rpm": (86, 20),
@@ -61,6 +64,17 @@ RULES = {
     "via.4a": 0.055,       # met1 enclosure of via
     "nsd.5a": 0.125,       # implant enclosure of diffusion
     "lvtn.4b": 0.18,       # lvtn enclosure of gate
+    "difftap.14": 0.29,    # diffusion width inside hvi
+    "difftap.15a": 0.3,    # diffusion spacing inside hvi
+    "difftap.22": 0.18,    # hvi enclosure of diff or tap
+    "difftap.23": 0.18,    # hvi spacing to diff or tap outside it
+    "hvi.1": 0.6,          # hvi width
+    "hvi.2a": 0.7,         # hvi spacing
+    "hvntm.1": 0.7,        # hvntm width
+    "hvntm.2": 0.7,        # hvntm spacing
+    "hvntm.3": 0.185,      # hvntm enclosure of n diffusion inside hvi
+    "poly.13": 0.5,        # gate length inside hvi
+    "lvid": 0.1,           # LVID enclosure of a native gate, as Magic writes it; the decks number no rule for it
     "m2.5": 0.085,         # met2 enclosure of via, two adjacent sides
     "via2.1a": 0.2,        # via2 size
     "via2.5": 0.085,       # met2 enclosure of via2, two adjacent sides
@@ -103,11 +117,16 @@ class KitError(ValueError):
 class Device:
     name: str
     polarity: str          # "n" or "p"
-    threshold: str         # "lvt" or "regular"
+    threshold: str         # "lvt", "regular" or "native"
     w_min: float
     w_max: float
     l_min: float
     l_max: float
+    oxide: str = "thin"    # "thin", or "thick" for the devices drawn inside hvi
+
+    @property
+    def thick(self):
+        return self.oxide == "thick"
 
     @property
     def model(self):
@@ -129,12 +148,15 @@ class Device:
                 raise KitError(f"{self.name}: {what} = {value:g} um is not on the {GRID:g} um grid")
 
 
-# Limits from the bins of the kit's combined models. W is the width of one finger; L above 20 um is a series stack.
+# Limits from the bins of the kit's combined models. W is the width of one finger; a longer L is a series stack.
+# The native device's bins stop at L = 0.908 um, which is off the grid, so 0.905 um is the longest drawn.
 DEVICES = {
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", "lvt", 0.42, 100.0, 0.15, 20.0),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", "lvt", 0.42, 100.0, 0.35, 20.0),
     "nfet_01v8": Device("nfet_01v8", "n", "regular", 0.42, 100.0, 0.15, 20.0),
     "pfet_01v8": Device("pfet_01v8", "p", "regular", 0.42, 100.0, 0.15, 20.0),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", "native", 0.42, 101.0, 0.5, 0.908, "thick"),
+    "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "n", "regular", 0.42, 1010.0, 0.5, 20.2, "thick"),
 }
 
 

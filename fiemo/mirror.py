@@ -115,7 +115,7 @@ class Mirror:
             fingers, apart = mirrored(names, drains, gates)
         else:
             fingers, apart = orient(names, "S", drains, gates), ()
-        self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies, apart)
+        self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies, apart, self.device)
 
     @property
     def ports(self):

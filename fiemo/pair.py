@@ -84,7 +84,7 @@ class Pair:
         else:
             self.ports, self.sources = PORTS, {"A": "S", "B": "S"}
             fingers = orient(list(self.order), "S", drains, {"A": "GA", "B": "GB"})
-        self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies)
+        self.plan = plan_row(fingers, nm(self.w), nm(self.l), self.dummies, device=self.device)
 
     # layout
 

@@ -4,14 +4,15 @@ from pathlib import Path
 
 import jinja2
 
-from . import cap, cap_layout, comparator, comparator_layout, latch, latch_layout, ptat, ptat_layout, vtoi, vtoi_layout
+from . import (cap, cap_layout, comparator, comparator_layout, latch, latch_layout, ptat, ptat_layout, reference,
+               reference_layout, vtoi, vtoi_layout)
 
 HERE = Path(__file__).parent
-CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap", "tsense_cmp_hi", "tsense_cmp_lo", "tsense_latch")
+CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap", "tsense_cmp_hi", "tsense_cmp_lo", "tsense_latch", "tsense_ref")
 # the layout script of each cell; its schematic template is CELL.spice.j2
 LAYOUTS = {"tsense_ptat": ptat_layout, "tsense_vtoi": vtoi_layout, "tsense_cap": cap_layout,
            "tsense_cmp_hi": comparator_layout.High, "tsense_cmp_lo": comparator_layout.Low,
-           "tsense_latch": latch_layout}
+           "tsense_latch": latch_layout, "tsense_ref": reference_layout}
 
 
 def netlist(sizes, path, cell):
@@ -31,6 +32,7 @@ def build(out):
     sizes.update(cap.size(cap.read_targets()))
     sizes.update(comparator.size(comparator.read_targets(), sizes, out / "sizing"))
     sizes.update(latch.size(latch.read_targets(), sizes, out / "sizing"))
+    sizes.update(reference.size(reference.read_targets(), sizes, out / "sizing"))
     paths = {"sizes": ptat.write(sizes, out / "sizes.toml")}
     for cell in CELLS:
         paths[f"{cell}.spice"] = netlist(sizes, out / f"{cell}.spice", cell)

@@ -67,7 +67,8 @@ class Devices:
                              {finger[0]: finger[1] for finger in fingers},
                              {finger[0]: gate_bus[finger[2]] for finger in fingers})
             nets = {**{net: net for net in strips}, **{bus: net for net, bus in gate_bus.items()}}
-            self.rows.append((plan_row(planned, nm(w), nm(l), dummies), strips, list(gate_bus.values()), nets))
+            self.rows.append((plan_row(planned, nm(w), nm(l), dummies, device=self.device), strips,
+                              list(gate_bus.values()), nets))
             ports += [net for net in strips + gates if net not in ports]
         self.ports = (*ports, "B")
 
@@ -146,7 +147,7 @@ class ShortRow(devices.Row):
         left, right = self.plan.islands[0][0], self.plan.islands[-1][1]
         bottom = -FIRST_BUS - BUS_PITCH * (len(self.lower) - 1) - BUS // 2 if self.lower else -nm(0.45)
         top = self.plan.w + nm(1.10) + BUS_PITCH * (len(self.upper) - 1) + BUS // 2 if self.upper else 0
-        return left, min(bottom, -nm(0.45)), right, max(top, self.plan.w + nm(0.56))
+        return self.kept(left, min(bottom, -nm(0.45)), right, max(top, self.plan.w + nm(0.56)))
 
     def strip_li(self):
         """Bottom and top of the li over a strip's contacts, as Row.draw places them."""
@@ -251,7 +252,7 @@ class Strand:
         planned = orient([finger[0] for finger in fingers], {finger[0]: finger[3] for finger in fingers},
                          {finger[0]: finger[1] for finger in fingers},
                          {finger[0]: gate_bus[finger[2]] for finger in fingers})
-        self.plan = plan_row(planned, nm(w), nm(l), dummies, apart)
+        self.plan = plan_row(planned, nm(w), nm(l), dummies, apart, self.device)
         lower, upper = tracks or (None, None)
         if lower is None:
             lower = self.packed([net for net in strips if net not in self.raised])

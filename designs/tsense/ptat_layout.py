@@ -33,7 +33,7 @@ class Fingers:
         self.device.check(w, l)
         self.name = name
         fingers = orient(["M"] * count, "S", {"M": "D"}, {"M": "G"})
-        self.plan = plan_row(fingers, nm(w), nm(l), dummies)
+        self.plan = plan_row(fingers, nm(w), nm(l), dummies, device=self.device)
 
     def place(self, cell):
         ringed(Canvas(cell), Row(self.device, self.plan, below=["S", "D"], above=["G"]), self.device.ring)

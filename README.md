@@ -6,15 +6,16 @@ ring, draws itself into a KLayout cell and writes the SPICE fragment of the same
 the primitives is `tsense`, a sub-microwatt temperature-to-frequency converter at 1.0 V with a Verilog period
 counter. Its specification is `signoff/tsense.limits.toml` and its open items are listed in `signoff/pending`.
 
-This release holds the three primitives of the specification, Pair, Mirror and CapArray, and the converter's first
-six cells: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
-sink, the timing capacitor `tsense_cap`, the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`, and the NAND SR
-latch `tsense_latch` with its output inverters and its XSPICE model. The primitives are drawn in twelve
-configurations, audited for their rings, gate ties and dummy capacitor plates, and signed off by
-`signoff/primitives.toml`. The six cells are sized, drawn and signed off by `signoff/tsense.toml`, which also holds
-the converter's locked rows that wait for the rest of the converter. The manuals are `doc/primitives.md`,
-`doc/tsense_ptat.md`, `doc/tsense_vtoi.md`, `doc/tsense_cmp.md` and `doc/tsense_latch.md`, and the design review
-findings with their coverage are in `doc/design_review.rst`.
+This release holds the three primitives of the specification, Pair, Mirror and CapArray, and all seven cells of
+the converter: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
+sink, the timing capacitor `tsense_cap`, the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`, the NAND SR latch
+`tsense_latch` with its output inverters and its XSPICE model, and the references `tsense_ref` for RefHigh and
+RefLow. The primitives are drawn in twelve configurations, audited for their rings, gate ties and dummy capacitor
+plates, and signed off by `signoff/primitives.toml`. The seven cells are sized, drawn and signed off one by one by
+`signoff/tsense.toml`, which also holds the converter's locked rows that wait for the assembled converter. The
+manuals are `doc/primitives.md`, `doc/tsense_ptat.md`, `doc/tsense_vtoi.md`, `doc/tsense_cmp.md`,
+`doc/tsense_latch.md` and `doc/tsense_ref.md`, and the design review findings with their coverage are in
+`doc/design_review.rst`.
 
 ## Getting started
 
@@ -54,7 +55,7 @@ that the kit's models or the pattern cannot take stops it with an error, and the
 
     fiemo build tsense
 
-sizes the cells of the converter that exist so far from `designs/tsense/targets.toml` and writes the sizing table,
+sizes the seven cells of the converter from `designs/tsense/targets.toml` and writes the sizing table,
 the schematic netlist and the layout of each under `build/tsense/`. Nothing outside `build/` is written, and no
 generated size table is committed. `fiemo check tsense` audits the layouts against their ring lists in
 `designs/tsense/` and runs `signoff run signoff/tsense.toml`.

@@ -13,7 +13,7 @@ fragment and the gradient figure.
 
 | Parameter | Meaning | Default |
 |---|---|---|
-| `dev` | nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 or pfet_01v8 | required |
+| `dev` | nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, pfet_01v8, nfet_03v3_nvt or nfet_g5v0d10v5 | required |
 | `w` | width of one finger in um | required |
 | `l` | gate length in um | required |
 | `nf` | fingers of one unit | 1 |
@@ -30,8 +30,10 @@ mirror-symmetric row for any ratio. It needs an even finger count on at least on
 middle. `ring = "none"` is taken only by an nfet pair without dummies, which then has nothing to tie to and no well.
 
 Sizes are held to the kit's models. W must be at least 0.42 um and L at most 20 um. pfet_01v8_lvt starts at
-L = 0.35 um and the other devices at 0.15 um. Every size lies on the 5 nm grid. Anything else is refused with an
-error that names the limit, before anything is drawn.
+L = 0.35 um and the other thin-oxide devices at 0.15 um. The two thick-oxide nfets start at L = 0.5 um. The native
+nfet_03v3_nvt stops at L = 0.905 um, the last grid value inside its models' 0.908 um, and at W = 101 um, while
+nfet_g5v0d10v5 runs to L = 20.2 um and W = 1010 um. Every size lies on the 5 nm grid. Anything else is refused with
+an error that names the limit, before anything is drawn.
 
 ### Ports
 
@@ -71,6 +73,13 @@ inside an nwell that covers the whole cell. Both rings carry tap, li and met1 wi
 at the contact pitch of 0.34 um, corner to corner. The implant, the low-threshold marker and the nwell enclose what
 they cover by the kit's margins.
 
+A row of a thick-oxide device lies under its own HVI box, which covers the islands, the gates and their poly pads
+by 0.185 um, and HVNTM covers the n diffusion by the same margin. Its islands stand 0.30 um apart instead of 0.27.
+The native nfet_03v3_nvt adds LVTN over the row and LVID (81/60) 0.1 um round every gate, dummies included, since a
+gate without LVID is the kit's 5 V native device. The ring stays thin-oxide tap outside HVI, at least 0.4 um from
+it, and each row keeps 0.35 um free above and below its HVI, so rows stacked in one ring keep the 0.7 um HVI
+spacing.
+
 ### Netlist fragment
 
 The fragment is a subcircuit with ports `DA DB GA GB S B`, or `DA DB SA SB G B` for a common gate, and one line
@@ -100,7 +109,7 @@ around the whole.
 
 | Parameter | Meaning | Default |
 |---|---|---|
-| `dev` | nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 or pfet_01v8 | required |
+| `dev` | nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, pfet_01v8, nfet_03v3_nvt or nfet_g5v0d10v5 | required |
 | `l` | gate length in um | required |
 | `w` | width of one finger in um | 1 |
 | `nf` | fingers of one unit | 2 |
