@@ -7,11 +7,13 @@ holds the cases of a second review of the plan, read from the plan and the speci
 The third holds the findings of the review of the changed plan, the fourth those found while building
 ``tsense_ptat``, the fifth the finding measured after it landed, the sixth those found while building
 ``tsense_vtoi`` and ``tsense_cap``, the seventh those found while building the comparators ``tsense_cmp_hi``
-and ``tsense_cmp_lo``, and the eighth those found while building the latch ``tsense_latch``. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
+and ``tsense_cmp_lo``, the eighth those found while building the latch ``tsense_latch``, and the ninth those
+found while building the references ``tsense_ref`` with the review of that design's departures from the plan. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
 ``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed in
 ``doc/tsense_vtoi.md``. Run 5 is ``.ci/run`` on a clean clone of commit 8925af5, whose figures are listed in
 ``doc/tsense_cmp.md``. Run 8 is ``.ci/run`` on a clean clone of commit 87446ad, whose figures are listed in
-``doc/tsense_latch.md``.
+``doc/tsense_latch.md``. Run 10 is ``.ci/run`` on a clean clone of commit e9ac9dd, whose figures are listed in
+``doc/tsense_ref.md``.
 
 Architecture findings
 ---------------------
@@ -83,8 +85,12 @@ Architecture findings
      - Voids runs and takes supply and start-up margin.
      - The device limits include the native range. The references are biased from the PTAT generator and sized
        at fs, 0 °C and sf, 50 °C, and no other gate hangs on a reference output.
-     - The ``tsense_ref`` issue will cover it with the reference bench, for settling into the drawn load at
-       fs, 0 °C and for current at sf, 50 °C, and with the startup bench at fs, 0 °C. Not run yet.
+     - Fixed in ``tsense_ref``: each level's bias is a string of three tsense_ptat mirror fingers from PBIAS,
+       IB / 6, and the native devices are followers of 0.42/0.9 µm fingers in series, inside the model's range.
+       Covered by the rows ``ref_settling`` at all five corners at 0 °C into the comparators' inputs, run 10
+       (0.021 ms at fs, at most 0.053 ms at sf, against 0.5 ms), and ``ref_idd_corners`` at all five corners at
+       50 °C, run 10 (9.74 nA at sf, at most 11.21 nA at ff, against 30 nA). The startup bench at fs, 0 °C waits
+       for the assembled converter.
    * - R6. Fragments with nf above 1
      - Written as w=4 l=4 nf=4, the pair of the command-line example stops ngspice at every corner with
        "Vsat at current temperature ... is not positive". Other such lines simulate 0.26 to 2.6 times the
@@ -474,3 +480,126 @@ Found while building the latch
        its rising delay from the latch's release-first delays.
      - Rows ``latch_model_states`` and ``latch_model_edges``, run 8 (0 states and 0.37 ns); the edges of
        ``benches/tsense/comparator.sp`` with ``edges = 1`` in ``doc/tsense_latch.md``.
+
+Found while building the references
+-----------------------------------
+
+Findings Q1 to Q5 came up while designing and building ``tsense_ref``. Findings G1 to G7 come from a review of the
+cell's departures from the plan by one reviewer who had no part in the design and was given the architecture, the
+earlier review rounds, the specification, the cell's sources and the figures of its extracted bench at the five
+corners. The reviewer's numbers come from ngspice 45 decks of the reviewer's own on the extracted cells of the
+working tree before commit e9ac9dd, run outside the project and not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1. A native follower near zero gate-source voltage bends the swing
+     - In a search outside the project, not committed, a native finger's gate-source voltage at a fixed current
+       bent by 2 to 4 mV over 0 to 50 °C where it lay near zero and by under 0.4 mV above about 0.12 V. Pairs of
+       references with short follower stacks gave a worst swing share of 0.29 to 0.75 °C, at ss.
+     - Blocks the references' 0.10 °C share of the residual.
+     - The follower stacks are 14 to 28 and 48 to 96 fingers long, and the sizing picks the pair whose swing has
+       the least worst share at tt, ss and ff from ngspice runs on every build.
+     - Row ``ref_share``, run 10: 0.017 °C at tt, 0.080 °C at ss and 0.012 °C at ff against 0.10 °C.
+   * - Q2. No flat RefHigh leaves its bias string 100 mV
+     - A follower at 0.6 V needs a gate-source voltage under about 0.15 V with its source 0.6 V above the
+       substrate, which leaves the native device only, over a thick-oxide lower device. In the search outside
+       the project the flattest such RefHigh that kept 100 mV across its bias string at every corner at 0 and
+       50 °C fell by 279 µV/K. A thin-oxide self-cascode is flat only near 0.2 V.
+     - Degrades the stretch rows ``ref_high_drift`` and ``ref_low_drift`` (at most 50 ppm/°C).
+     - Both levels fall by about 0.4 mV/K and the sizing keeps their difference straight, since the reading
+       follows the swing. signoff prints both stretch rows as unmet with their figures.
+     - The stretch rows, run 10: 678 to 839 and 1,399 to 1,725 ppm/°C, printed and unmet.
+   * - Q3. IOUT would use up the references' current
+     - The architecture's net table routes IOUT, a full copy of IB of about 26 nA, to the references, which alone
+       exceeds the 15 nA row for both levels.
+     - Blocks ``ref_idd_typical``.
+     - Each level's bias string takes PBIAS and carries IB / 6. IOUT stays tsense_ptat's probe output, to be
+       left open or tied in the assembly, which at tt, ss and ff moves neither level nor VPTAT by more than
+       0.01 mV (G7). The architecture's net table, in the shared plan, still names IOUT.
+     - Rows ``ref_idd_typical`` and ``ref_idd_corners``, run 10: 9.40 nA at tt, 27 °C and at most 11.21 nA at
+       50 °C.
+   * - Q4. The bias string's rounding picked the farther current
+     - ``reference.bias`` rounded the finger current over the target, which turns between two string lengths at
+       4.8 nA rather than 5 nA, so a 4.95 nA target took 6 nA where 4 nA was nearer.
+     - Degrades the sizing; no change with the committed targets.
+     - The string whose current comes nearest the target is taken.
+     - ``tests/test_reference.py::test_the_string_whose_current_comes_nearest_the_target_is_taken`` either side
+       of 5 nA.
+   * - Q5. The swing bends most at sf, which the share row does not name
+     - The crossing study gives a share of 0.101 °C at sf at 1.0 V and 0.107 °C at sf, 50 °C, 0.9 V, against
+       0.10 °C at tt, ss and ff.
+     - Takes residual margin at a corner that the specification's residual rows do not state.
+     - None; the sizing picks at tt, ss and ff, the corners of the residual rows.
+     - ``study/ref_crossings.txt``.
+   * - G1. tsense_cmp_lo trips past its row at the real RefLow at fs, 50 °C
+     - At fs, 50 °C RefLow is 223.9 mV, and tsense_cmp_lo's input pair keeps 67 mV across its conducting device at
+       rest. Its active trip reads +26.0 mV against ±20 mV, with a hysteresis of 15.0 mV and a delay of
+       -0.298 µs, where the bench's 0.30 V source gives +16.6 mV, 28.9 mV and 0.093 µs. In the joined converter
+       at fs VCT turns 7.1 mV below RefLow at 0 °C and 4.3 mV above it at 50 °C.
+     - Blocks ``cmp_lo_trip`` once the comparators are run at the references' own levels, and the headroom rule.
+     - Keep the pair 100 mV out of triode at the lowest real RefLow, by the pair's source-gate voltage or the
+       decision diodes, or raise RefLow by about 40 mV with the swing kept, which costs share (Q1). Not made.
+     - ``study/ref_crossings.txt`` (+26.0 mV). The locked pending list takes no new row. The assembled converter's rows
+       judge it next.
+   * - G2. RefHigh's bias string leaves saturation at 0.9 V
+     - At fs, 27 °C and 0.9 V the string keeps 80.4 mV and the swing falls by 0.395 % against 1.0 V, and by 0.15
+       to 0.21 % at the other corners, which at 0.3 %/°C is about 1.3 °C of reading at fs against the 2.0 °C
+       supply_shift stretch row.
+     - Takes most of the supply_shift stretch row and breaks the headroom rule below 1.0 V.
+     - Lower GH with a wider or shorter thick-oxide lower device and re-centre the stack. Not made.
+     - Open. The line bench of the assembled converter.
+   * - G3. tsense_ref is larger than its floorplan box
+     - The drawn cell is 85.24 by 26.21 µm, 2,234 µm², against the 1,400 µm² box. Its four transistor cells alone
+       take 1,624 µm², and the drawn cells of the converter now sum to 19,855 µm² against the 20,000 µm² area row
+       before any wiring.
+     - Takes area margin.
+     - Fold the 15 µm lower device into a series stack and pack the strings and stacks to the box, in the
+       floorplan issue. Not made.
+     - ``tsense:spec:area`` on ``signoff/pending``, and the floorplan test that holds the boxes to the drawn GDS.
+   * - G4. The references' output impedance slows both comparators
+     - Driven by tsense_ref instead of ideal sources at the same levels, tsense_cmp_hi's delay goes from 0.287 to
+       0.339 µs at tt, 0 °C and from 0.462 to 0.519 µs at ss, 0 °C, and tsense_cmp_lo's from 0.496 to 0.525 µs
+       at ss, 0 °C, since the levels move by up to 1.17 mV on the bench's triangle and about 3 mV in the joined
+       converter.
+     - Takes delay margin (cmp_lo_delay at ss, 0 °C from 0.095 to 0.075 µs).
+     - A small capacitor on REFH and REFL held to the settling row, or a lower output impedance. Not made.
+     - Open. The comparator bench driven by tsense_ref, with its lag sweep.
+   * - G5. The sizing's ngspice runs differ from signoff's
+     - fiemo's runner writes no ``ngbehavior=hsa``, which signoff sets. On the extracted cells RefLow reads
+       236.216 mV without it and 234.927 mV with it at ss, and 296.944 against 299.159 mV at ff. The sizing
+       predicted a worst share of 0.049 °C, and signoff gives 0.080 °C at ss. How much of that is the mode and
+       how much the ideal bias of the sizing was not separated.
+     - Degrades the sizing's prediction at ss and ff.
+     - Give fiemo's runner signoff's compatibility setting. Not made here, since every cell's sizing runs through
+       it and each would have to be signed off again.
+     - Open. A test that holds one sizing figure to a signoff run at ss.
+   * - G6. The references stand inverted during power-up
+     - In the joined converter on a 10 µs ramp RefLow stands above RefHigh by up to 319 mV until 12.6 µs at
+       fs, 0 °C, then undershoots to 0.169 V and recovers over about 25 µs. The converter still starts, its third
+       rising edge at 73.9 µs, with a short first period.
+     - No row fails; recorded as a limit.
+     - None.
+     - The startup bench of the assembled converter, which runs past the third edge (second review, case 1).
+   * - G7. The departures were not yet in the record
+     - At the review the unmet stretch drifts were not recorded, and the architecture's net table
+       still routes IOUT to tsense_ref. Tying IOUT to VDD instead of holding it at 0.4 V leaves both levels and
+       VPTAT within 0.01 mV at tt, ss and ff and lowers tsense_ptat's supply from 78.9 to 52.5 nA at tt.
+     - Degrades the record.
+     - This table and ``doc/tsense_ref.md`` give both stretch misses with their figures and the bias from PBIAS.
+       The shared plan is not edited here.
+     - This table, Q2 and Q3.
+
+What held in this review: tsense_cmp_hi at the real RefHigh at all five corners at 0 and 50 °C (trip -12.0 to
+-15.8 mV, hysteresis 17.6 to 21.7 mV, delay -0.01 to 0.519 µs); tsense_cmp_lo at the real RefLow everywhere but
+fs, 50 °C; the joined converter with the real references at fs, 34.2 kHz and 376.9 nA at 0 °C and 40.2 kHz and
+443.8 nA at 50 °C; and 18 mismatch samples at tt, in which the swing spread with a sigma of 10.4 mV (312.7 to
+348.9 mV), mostly a gain error that the trim removes, and the share stayed within 0.013 to 0.077 °C. Not checked
+in the review: the converter's residual with the real references, the comparators' shares with moving references,
+start-up at ss, 0 °C, fs, 0 °C at 0.9 V, mismatch at ss and ff, and the full 40 samples.
