@@ -35,6 +35,7 @@ study: build
 	$(VENV)/bin/python study/vtoi_overdrive.py build/study/vtoi_overdrive study/vtoi_overdrive.txt
 	$(VENV)/bin/python study/cmp_crossings.py build/study/cmp_crossings study/cmp_crossings.txt
 	$(VENV)/bin/python study/ref_crossings.py build/study/ref_crossings study/ref_crossings.txt
+	$(VENV)/bin/python study/floorplan.py build/study/floorplan doc/tsense_floorplan.png
 
 # The latch's XSPICE model and the figures it is made from are committed. This remakes both from the latch bench on
 # the extracted cells at tt and 27 °C.

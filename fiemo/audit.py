@@ -12,6 +12,7 @@ import klayout.db as db
 from . import kit
 
 RING_KEYS = ("cell", "type", "rail")
+RING_FLAGS = ("own",)
 ARRAY_KEYS = ("cell", "rail")
 
 # implant that must cover the ring's tap, and whether the tap lies in nwell
@@ -146,8 +147,9 @@ class Result:
 
 
 def read_rings(path):
-    """The ring list: each [[ring]] names a cell, its ring type and the rail the ring must reach, and each [[array]]
-    names a MIM array cell and the rail its dummy units must sit on. Returns the rings and the arrays."""
+    """The ring list: each [[ring]] names a cell, its ring type and the rail the ring must reach, and may mark the
+    ring as the cell's own, and each [[array]] names a MIM array cell and the rail its dummy units must sit on.
+    Returns the rings and the arrays."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
@@ -170,22 +172,27 @@ def read_rings(path):
         if entry["type"] not in RING_TYPES:
             raise AuditError(f"{where} has type {entry['type']!r}; the types are {', '.join(RING_TYPES)}")
 
-    return entries_of(path, data, "ring", RING_KEYS, ring_type), entries_of(path, data, "array", ARRAY_KEYS)
+    return (entries_of(path, data, "ring", RING_KEYS, ring_type, RING_FLAGS),
+            entries_of(path, data, "array", ARRAY_KEYS))
 
 
-def entries_of(path, data, kind, keys, check=None):
-    """The [[kind]] entries of a list, each a table of non-empty strings under keys, each naming its own cell."""
+def entries_of(path, data, kind, keys, check=None, flags=()):
+    """The [[kind]] entries of a list, each a table of non-empty strings under keys and of booleans under any of
+    the optional flags, each naming its own cell."""
     entries, cells = [], set()
     for number, entry in enumerate(data.get(kind, []), 1):
         where = f"{path}, {kind} {number}"
         if not isinstance(entry, dict):
             raise AuditError(f"{where} is not a table")
-        unknown = sorted(set(entry) - set(keys))
+        unknown = sorted(set(entry) - set(keys) - set(flags))
         if unknown:
             raise AuditError(f"{where} has unknown keys {', '.join(unknown)}")
         for key in keys:
             if not isinstance(entry.get(key), str) or not entry[key]:
                 raise AuditError(f"{where} needs {key} as a non-empty string")
+        for flag in flags:
+            if flag in entry and not isinstance(entry[flag], bool):
+                raise AuditError(f"{where} has {flag} = {entry[flag]!r}; it must be true or false")
         if check is not None:
             check(where, entry)
         if entry["cell"] in cells:
@@ -316,7 +323,8 @@ def placements(layout, top, cell):
     return found
 
 
-def check_ring(flat, entry, cell, trans):
+def check_ring(flat, entry, cell, trans, others=None):
+    """others gives the diffusion of each other listed cell by name, which an own ring's loop must not hold."""
     name = entry["cell"]
     result = RingResult(name, entry["type"], entry["rail"], flat.um(trans.disp))
 
@@ -339,6 +347,18 @@ def check_ring(flat, entry, cell, trans):
     if not outside.is_empty():
         fail("encloses", flat.centre(outside),
              f"{outside.count()} piece(s) of the cell's diffusion lie outside the ring")
+
+    # no other listed cell inside an own ring
+    if entry.get("own"):
+        shared = shared_cells(diff, hole, others or {})
+        if shared:
+            held = db.Region()
+            for region in shared.values():
+                held += region
+            names = sorted(shared)
+            fail("own", flat.centre(held.merged()),
+                 f"the ring's loop also holds diffusion of {'cell' if len(names) == 1 else 'cells'} "
+                 f"{', '.join(names)}, so it is not the ring of cell {name} alone")
 
     # implant and well of the ring's type
     tap = db.Region(ring)
@@ -399,6 +419,34 @@ def enclosing_loop(flat, diff):
             if best_key is None or key > best_key:
                 best, best_key = (polygon, hole), key
     return best
+
+
+def shared_cells(diff, hole, others):
+    """The diffusion of each other cell that lies in the hole, by cell name.
+
+    The cell's own diffusion is taken away first, so that a listed cell which places this one does not count."""
+    inside = db.Region(hole)
+    found = {}
+    for name, region in others.items():
+        held = (region - diff) & inside
+        if not held.is_empty():
+            found[name] = held
+    return found
+
+
+def listed_diffusion(flat, entries):
+    """Diffusion of every placement under the top cell of each listed cell that the GDS holds, by cell name."""
+    found = {}
+    for entry in entries:
+        if not flat.layout.has_cell(entry["cell"]):
+            continue
+        cell = flat.layout.cell(entry["cell"])
+        own = flat.region("diff", cell)
+        region = db.Region()
+        for trans in placements(flat.layout, flat.top, cell):
+            region += own.transformed(trans)
+        found[entry["cell"]] = region.merged()
+    return found
 
 
 def open_loop(flat, cell, trans, diff):
@@ -644,13 +692,15 @@ def audit(gds_path, rings_path, top=None):
     flat = Flat(layout, top_cell)
 
     rings = []
+    listed = listed_diffusion(flat, ring_entries) if any(entry.get("own") for entry in ring_entries) else {}
     for entry in ring_entries:
         cell, found, missing = placed(layout, top_cell, entry["cell"])
         if missing:
             ring = RingResult(entry["cell"], entry["type"], entry["rail"], (0.0, 0.0))
             ring.findings.append(Finding(entry["cell"], entry["cell"], "placed", (0.0, 0.0), missing))
             rings.append(ring)
-        rings.extend(check_ring(flat, entry, cell, trans) for trans in found)
+        others = {name: region for name, region in listed.items() if name != entry["cell"]}
+        rings.extend(check_ring(flat, entry, cell, trans, others) for trans in found)
 
     arrays, nets = [], Nets(flat)
     for entry in array_entries:

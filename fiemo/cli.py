@@ -31,6 +31,7 @@ def pair_arguments(parser):
     parser.add_argument("--ring", default=None, help="ptap, nwell or none (default: the device's own)")
     parser.add_argument("--common", default="source",
                         help="the terminal that A and B share: source, or gate for a self-cascode (default source)")
+    parser.add_argument("--rows", type=int, default=1, help="1, or 3 to fold a centroid into three rows (default 1)")
     common_arguments(parser, "pair")
 
 
@@ -132,6 +133,9 @@ def summary(figure):
         return [f"{output} centroid offset {item['offset_x_um']} um in x and {item['offset_y_um']} um in y, "
                 f"ratio error {item['ratio_error_x_pct']} % and {item['ratio_error_y_pct']} % at "
                 f"{figure['gradient_mV_per_um']:g} mV/um" for output, item in figure["outputs"].items()]
+    if figure.get("offset_y_um"):
+        return [f"centroid offset {figure['offset_x_um']} um in x and {figure['offset_y_um']} um in y, "
+                f"{figure['mismatch_x_mV']} mV and {figure['mismatch_y_mV']} mV at {figure['gradient_mV_per_um']:g} mV/um"]
     return [f"centroid offset {figure['offset_x_um']} um in x, {figure['mismatch_x_mV']} mV at "
             f"{figure['gradient_mV_per_um']:g} mV/um"]
 

@@ -372,11 +372,24 @@ def ring_inner(extent):
 
 
 def ringed(canvas, row, ring):
-    """Draw a row with its bus labels and, unless ring is none, its ring with the dummy straps run into it."""
+    """Draw a row with its bus labels and, unless ring is none or shared, its ring with the dummy straps run into
+    it. Returns the row."""
     row.draw(canvas)
     for net, (layer, x, y) in row.pins.items():
         canvas.label(layer, net, x, y)
-    if ring != "none":
+    if ring == "shared":
+        shared_well(canvas, row.device, row.extent)
+    elif ring != "none":
         inner = ring_inner(row.extent)
         Ring(ring, "B").draw(canvas, inner)
         row.reach(canvas, inner)
+    return row
+
+
+def shared_well(canvas, device, extent):
+    """The nwell of a pfet row inside a shared ring, drawn with the row so that every device's body is in its own
+    cell's well; the ring's well round the whole group joins it."""
+    if device.polarity == "p":
+        left, bottom, right, top = extent
+        canvas.box("nwell", left - RING_CLEARANCE, bottom - RING_CLEARANCE, right + RING_CLEARANCE,
+                   top + RING_CLEARANCE)

@@ -24,6 +24,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -85,6 +87,9 @@ RULES = {
     "via3.5": 0.09,        # met3 enclosure of via3, two adjacent sides
     "m4.2": 0.3,           # met4 spacing
     "m4.3": 0.065,         # met4 enclosure of via3
+    "m4.1": 0.3,           # met4 width
+    "m5.1": 1.6,           # met5 width
+    "m5.2": 1.6,           # met5 spacing
     "capm.1": 1.0,         # capm width
     "capm.2b": 1.2,        # spacing of bottom plates, each capm grown by capm.3
     "capm.3": 0.14,        # met3 enclosure of capm

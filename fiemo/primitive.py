@@ -21,11 +21,14 @@ def whole(value, what, least):
 
 
 def ring_for(device, ring, dummies):
-    """The ring that a row of device takes: its own by default, or none for an nfet row without dummies."""
+    """The ring that a row of device takes: its own by default, none for an nfet row without dummies, or shared,
+    where the block draws one ring round several primitives and runs their dummy ties out to it."""
     if ring is None:
         return device.ring
-    if ring not in ("ptap", "nwell", "none"):
-        raise PrimitiveError(f"ring must be ptap, nwell or none, not {ring!r}")
+    if ring not in ("ptap", "nwell", "none", "shared"):
+        raise PrimitiveError(f"ring must be ptap, nwell, none or shared, not {ring!r}")
+    if ring == "shared":
+        return ring
     if ring != "none" and ring != device.ring:
         raise PrimitiveError(f"{device.name} sits in a {device.ring} ring, not {ring}")
     if ring == "none" and (dummies or device.polarity == "p"):

@@ -1,10 +1,13 @@
 import random
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from cases import kit_ring, ringed
+from cases import kit_ring, ringed, shared_loop
 from fiemo import audit, kit
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run(tmp_path, drawn, *entries):
@@ -408,3 +411,126 @@ def test_rings_of_the_kits_generator_pass_and_fail_without_a_side(tmp_path):
     result = audit.audit(gds, rings)
     assert rules(result) == ["contacts"]
     assert result.longest > MAXIMUM
+
+
+def run_shared(tmp_path, drawn, *entries):
+    """Audit a drawn (layout, cell) against a list of ptap rings on rail B given as (cell, own)."""
+    _layout, cell = drawn
+    gds = ringed.write(cell, tmp_path / "layout.gds")
+    rings = shared_loop.rings_toml(tmp_path / "audit.toml", *entries)
+    return audit.audit(gds, rings), gds, rings
+
+
+def findings_of(result, cell):
+    return [finding for ring in result.rings if ring.cell == cell for finding in ring.findings]
+
+
+@pytest.mark.parametrize("own", ["true", "false", None])
+def test_pair_without_its_ring_in_a_loop_shared_with_a_neighbour(tmp_path, own):
+    drawn = shared_loop.block(["pair", "other"], bare=["pair"], shared=["pair", "other"])
+    result, gds, rings = run_shared(tmp_path, drawn, ("pair", own), ("other", None))
+    if own != "true":
+        # unmarked, the shared loop stands in for the lost ring
+        assert result.ok, audit.report(result)
+        return
+    assert rules(result) == ["own"]
+    [finding] = result.failures
+    assert finding.ring == "pair"
+    assert finding.text == ("the ring's loop also holds diffusion of cell other, "
+                            "so it is not the ring of cell pair alone")
+    other = drawn[1].layout().cell("other")
+    [trans] = audit.placements(drawn[0], drawn[1], other)
+    # the finding points at the diffusion that should not be in the loop
+    assert other.bbox().transformed(trans).contains(db.Point(*(ringed.nm(um) for um in finding.place)))
+    assert "FAIL own ring pair at" in audit.report(result)
+    assert audit.main([str(gds), "--rings", str(rings)]) == 1
+
+
+@pytest.mark.parametrize("marked, named", [("pair", None), ("left", "right"), ("right", "left")])
+def test_own_mark_fails_only_where_the_loop_is_shared(tmp_path, marked, named):
+    # pair keeps its ring, and left and right lose theirs to one loop round both
+    drawn = shared_loop.block(["pair", "left", "right"], bare=["left", "right"], shared=["left", "right"])
+    entries = [(name, "true" if name == marked else None) for name in ("pair", "left", "right")]
+    result, _, _ = run_shared(tmp_path, drawn, *entries)
+    if named is None:
+        assert result.ok, audit.report(result)
+        return
+    assert rules(result) == ["own"]
+    [finding] = result.failures
+    assert finding.ring == marked
+    assert f"holds diffusion of cell {named}, so it is not the ring of cell {marked} alone" in finding.text
+
+
+def test_own_ring_inside_a_shared_loop_passes(tmp_path):
+    # the audit takes the innermost loop that holds all the pair's diffusion, which is the pair's own ring
+    drawn = shared_loop.block(["pair", "other"], shared=["pair", "other"])
+    result, _, _ = run_shared(tmp_path, drawn, ("pair", "true"), ("other", "true"))
+    assert result.ok, audit.report(result)
+
+
+@pytest.mark.parametrize("order", [("zeta", "alpha"), ("alpha", "zeta")])
+def test_other_cells_in_an_own_ring_are_named_in_order_of_name(tmp_path, order):
+    drawn = shared_loop.block(["pair", "zeta", "alpha"], bare=["pair"], shared=["pair", "zeta", "alpha"])
+    result, _, _ = run_shared(tmp_path, drawn, ("pair", "true"), *[(name, None) for name in order])
+    assert rules(result) == ["own"]
+    assert result.failures[0].text == ("the ring's loop also holds diffusion of cells alpha, zeta, "
+                                       "so it is not the ring of cell pair alone")
+
+
+@pytest.mark.parametrize("line", ['own = "yes"', "own = 1", "own = 0", 'own = "true"', "own = [true]", "owned = true"])
+def test_garbled_own_mark_fails_when_the_list_is_read(tmp_path, clean, line):
+    gds, rings = clean
+    rings.write_text(f'[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\n{line}\n')
+    assert audit.main([str(gds), "--rings", str(rings)]) == 2
+    with pytest.raises(audit.AuditError, match="own"):
+        audit.read_rings(rings)
+
+
+@pytest.mark.parametrize("own", ["true", "false"])
+def test_own_mark_reads_as_a_boolean(tmp_path, clean, own):
+    gds, rings = clean
+    rings.write_text(f'[[ring]]\ncell = "row"\ntype = "ptap"\nrail = "B"\nown = {own}\n')
+    [entry], _ = audit.read_rings(rings)
+    assert entry["own"] is (own == "true")
+    assert audit.main([str(gds), "--rings", str(rings)]) == 0
+
+
+PTAT = ROOT / "build/tsense/tsense_ptat.gds"
+PTAT_RINGS = ROOT / "designs/tsense/tsense_ptat.audit.toml"
+
+
+def ptat_without_the_core_ring():
+    """The built tsense_ptat with the tap of its PTAT pair's ring cleared, as the ring_deleted fault leaves it."""
+    assert PTAT.is_file(), f"no {PTAT}; make build draws it"
+    layout = db.Layout()
+    layout.read(str(PTAT))
+    layout.cell("tsense_ptat_core").shapes(layout.layer(*kit.LAYERS["tap"])).clear()
+    return layout, layout.cell("tsense_ptat")
+
+
+def test_ptat_core_without_its_ring_fails_as_not_closed(tmp_path):
+    _layout, top = ptat_without_the_core_ring()
+    result = audit.audit(ringed.write(top, tmp_path / "tsense_ptat.gds"), PTAT_RINGS)
+    assert "FAIL closed ring tsense_ptat_core" in audit.report(result)
+
+
+def test_ptat_core_in_a_loop_shared_with_its_copy_fails_as_not_its_own(tmp_path):
+    layout, top = ptat_without_the_core_ring()
+    # Every other ring is cleared too, since the copy's own shared ring would otherwise cut the drawn loop in two.
+    tap = layout.layer(*kit.LAYERS["tap"])
+    for cell in layout.each_cell():
+        cell.shapes(tap).clear()
+    boxes = []
+    for name in ("tsense_ptat_core", "tsense_ptat_copy"):
+        cell = layout.cell(name)
+        placed = audit.placements(layout, top, cell)
+        assert placed, f"{name} is not placed in tsense_ptat"
+        boxes += [cell.bbox().transformed(trans) for trans in placed]
+    shared_loop.loop(top, boxes)
+
+    result = audit.audit(ringed.write(top, tmp_path / "tsense_ptat.gds"), PTAT_RINGS)
+    core = findings_of(result, "tsense_ptat_core")
+    assert "own" in [finding.rule for finding in core], audit.report(result)
+    assert "closed" not in [finding.rule for finding in core]
+    assert "tsense_ptat_copy" in next(finding.text for finding in core if finding.rule == "own")
+    assert "FAIL own ring tsense_ptat_core" in audit.report(result)

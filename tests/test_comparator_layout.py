@@ -14,7 +14,8 @@ from fiemo.primitive import PrimitiveError, pins
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
 
-from tsense import comparator_layout, packing  # noqa: E402
+from fiemo import placement  # noqa: E402
+from tsense import comparator_layout  # noqa: E402
 
 SIZES = tomllib.loads((ROOT / "tests/cases/comparator_sizes.toml").read_text())
 COMPARATORS = {"hi": comparator_layout.High, "lo": comparator_layout.Low}
@@ -235,12 +236,12 @@ def test_an_input_pair_with_an_odd_count_on_both_sides_fails(kind):
 
 @pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
 def test_tracks_shared_with_the_nearest_column_lie_at_the_edge_toward_it(order):
-    pitch, width = packing.TRACK_PITCH, 10 * packing.TRACK_PITCH
+    pitch, width = placement.TRACK_PITCH, 10 * placement.TRACK_PITCH
     holders = {"LEFT_NEAR": (1, 2), "LEFT_FAR": (0, 2), "OWN": (2,), "BOTH": (1, 2, 3), "RIGHT_NEAR": (2, 3),
                "RIGHT_FAR": (2, 4)}
     nets = list(holders)[::order]
     column_nets = [[net for net in nets if number in holders[net]] for number in range(5)]
-    xs = packing.toward_neighbours(column_nets, 2, 0, width)
+    xs = placement.toward_neighbours(column_nets, 2, 0, width)
     assert xs["LEFT_NEAR"] == pitch // 2
     assert xs["LEFT_FAR"] == pitch // 2 + pitch
     assert {xs["OWN"], xs["BOTH"]} == {pitch // 2 + 2 * pitch, pitch // 2 + 3 * pitch}
@@ -249,24 +250,24 @@ def test_tracks_shared_with_the_nearest_column_lie_at_the_edge_toward_it(order):
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
-@pytest.mark.parametrize("gap, tracks", [(packing.BUS_SPACE, 1), (packing.BUS_SPACE - 5, 2)], ids=["room", "too_close"])
+@pytest.mark.parametrize("gap, tracks", [(placement.BUS_SPACE, 1), (placement.BUS_SPACE - 5, 2)], ids=["room", "too_close"])
 def test_buses_share_a_track_only_with_room_between_them(order, gap, tracks):
     spans = dict(list({"D1": (0, 1000), "D2": (1000 + gap, 3000)}.items())[::order])
-    found = packing.shared_tracks(spans)
+    found = placement.shared_tracks(spans)
     assert len(found) == tracks
     assert found[0][0] == "D1"
 
 
 def test_a_bus_between_two_others_takes_the_first_track_with_room():
     spans = {"A": (0, 1000), "B": (500, 4000), "C": (1500, 2000), "D": (4500, 5000)}
-    assert packing.shared_tracks(spans) == [["A", "C", "D"], ["B"]]
+    assert placement.shared_tracks(spans) == [["A", "C", "D"], ["B"]]
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["diode_first", "diode_second"])
 @pytest.mark.parametrize("l, fits", [(0.23, True), (0.22, False)])
 def test_a_diode_tie_needs_a_gate_long_enough_for_li_spacing_to_the_next_gate(l, fits, order):
     fingers = [("DIODE", "X", "X", "VSS"), ("OTHER", "X", "G", "VSS")][::order]
-    row = packing.Strand("nfet_01v8", 0.42, l, fingers, "tied", rail="VSS")
+    row = placement.Strand("nfet_01v8", 0.42, l, fingers, "tied", rail="VSS")
     layout = db.Layout()
     layout.dbu = kit.DBU
     if fits:
@@ -281,19 +282,19 @@ def test_a_diode_tie_needs_a_gate_long_enough_for_li_spacing_to_the_next_gate(l,
 def test_a_diode_tie_keeps_li_width_and_spacing(l, order):
     """Past the lean at short gates and without it at long ones, the li of the row keeps li.1 and li.3."""
     fingers = [("DIODE", "X", "X", "VSS"), ("OTHER", "X", "G", "VSS")][::order]
-    row = packing.Strand("nfet_01v8", 0.42, l, fingers, "tied", rail="VSS")
+    row = placement.Strand("nfet_01v8", 0.42, l, fingers, "tied", rail="VSS")
     layout = db.Layout()
     layout.dbu = kit.DBU
     cell = layout.create_cell("tied")
     row.place(cell)
     li = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["li"]))).merged()
-    assert li.space_check(packing.rule("li.3")).is_empty()
+    assert li.space_check(placement.rule("li.3")).is_empty()
     assert li.width_check(LI_WIDTH).is_empty()
 
 
 @pytest.mark.parametrize("l, fits", [(0.52, True), (0.51, False)])
 def test_a_raised_strip_needs_a_gate_long_enough_for_met1_spacing_to_the_gate_contacts(l, fits):
-    row = packing.Strand("nfet_01v8", 1.0, l, [("A", "X", "G", "S"), ("B", "Y", "G", "S")], "raised", raised=["S"])
+    row = placement.Strand("nfet_01v8", 1.0, l, [("A", "X", "G", "S"), ("B", "Y", "G", "S")], "raised", raised=["S"])
     layout = db.Layout()
     layout.dbu = kit.DBU
     if fits:
@@ -305,7 +306,7 @@ def test_a_raised_strip_needs_a_gate_long_enough_for_met1_spacing_to_the_gate_co
 
 def test_tracks_that_leave_out_a_bus_fail():
     with pytest.raises(ValueError, match="name the buses"):
-        packing.Strand("nfet_01v8", 0.42, 0.5, [("M", "D", "G", "VSS")], "left_out", rail="VSS",
+        placement.Strand("nfet_01v8", 0.42, 0.5, [("M", "D", "G", "VSS")], "left_out", rail="VSS",
                        tracks=([["D"]], []))
 
 

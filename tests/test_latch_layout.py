@@ -19,7 +19,8 @@ from fiemo.primitive import pins
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
 
-from tsense import latch, latch_layout, packing  # noqa: E402
+from fiemo import placement  # noqa: E402
+from tsense import latch, latch_layout  # noqa: E402
 
 RINGS = ROOT / "designs/tsense/tsense_latch.audit.toml"
 CASE = tomllib.loads((ROOT / "tests/cases/latch_sizes.toml").read_text())
@@ -305,12 +306,12 @@ def test_a_missing_sizes_table_fails():
 @pytest.mark.parametrize("order", [1, -1], ids=["stack_first", "stack_last"])
 def test_a_nand_stack_broken_apart_in_its_row_fails(order):
     fingers = [("X_INPUT", "NX", "SETB", "VSS"), ("QB", "QB", "X", "VSS"), ("X_HOLD", "X", "Y", "NX")][::order]
-    row = packing.Strand("nfet_01v8", 0.42, 0.15, fingers, "broken", rail="VSS", internal=latch_layout.INTERNAL)
+    row = placement.Strand("nfet_01v8", 0.42, 0.15, fingers, "broken", rail="VSS", internal=latch_layout.INTERNAL)
     with pytest.raises(ValueError, match="broken: NX must be one strip between its two fingers"):
         latch_layout.shared(row.name, row.plan)
 
 
 def test_a_nand_stack_in_one_piece_passes():
     fingers = [("X_INPUT", "NX", "SETB", "VSS"), ("X_HOLD", "X", "Y", "NX")]
-    row = packing.Strand("nfet_01v8", 0.42, 0.15, fingers, "whole", rail="VSS", internal=latch_layout.INTERNAL)
+    row = placement.Strand("nfet_01v8", 0.42, 0.15, fingers, "whole", rail="VSS", internal=latch_layout.INTERNAL)
     latch_layout.shared(row.name, row.plan)

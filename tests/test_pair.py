@@ -1,11 +1,14 @@
 import json
 import re
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from cases import pair_one_row
 from fiemo import audit, cli, kit
-from fiemo.pair import Pair, PrimitiveError, parse_ratio, sequence
+from fiemo.pair import COMMONS, GATE_PORTS, Pair, PrimitiveError, parse_ratio, sequence
 
 README = dict(dev="nfet_01v8_lvt", w=1, l=4, nf=4, pattern="ABBA", dummies=1, ring="ptap")
 README_ARGS = ["--dev", "nfet_01v8_lvt", "--w", "1", "--l", "4", "--nf", "4", "--pattern", "ABBA", "--dummies", "1",
@@ -261,3 +264,142 @@ def test_build_of_a_design_with_an_unknown_kind_fails(tmp_path, monkeypatch, cap
     assert cli.main(["build", "primitives"]) == 2
     assert "capacitor" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
+
+
+# three rows
+
+FOLDED = {**SELF_CASCODE, "rows": 3}
+
+
+def folded_rings(tmp_path, name):
+    rings = tmp_path / "rings.toml"
+    rings.write_text(f'[[ring]]\ncell = "{name}"\ntype = "ptap"\nrail = "B"\n')
+    return rings
+
+
+def test_one_to_ten_folds_into_a_two_dimensional_centroid():
+    pair = Pair(**FOLDED)
+    assert pair.orders == ["BBBB", "BAB", "BBBB"] and pair.order == "BBBB/BAB/BBBB"
+    figure = pair.gradient()
+    assert figure["rows"] == ["BBBB", "BAB", "BBBB"]
+    assert figure["offset_x_um"] == pytest.approx(0, abs=1e-3) and figure["offset_y_um"] == pytest.approx(0, abs=1e-3)
+    # the array's middle: half the bottom row's width, and the middle row's diffusion centre
+    trans = pair.placements()[1]
+    middle = [pair.plan.islands[-1][1] / 2 * kit.DBU, (trans.disp.y + pair.plans[1].w / 2) * kit.DBU]
+    for name in ("centroid_a_um", "centroid_b_um"):
+        assert figure[name] == pytest.approx(middle, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio, rows", [
+    ("1:4", ["BB", "A", "BB"]),
+    ("2:6", ["BAB", "BB", "BAB"]),        # the even A count split between the outer rows
+    ("1:2", ["B", "A", "B"]),             # outer rows exactly as wide as the middle one
+    ("4:5", ["ABA", "BBB", "ABA"]),
+    ("5:4", ["ABA", "BAB", "ABA"]),
+])
+def test_fold_keeps_every_row_symmetric_and_the_centroids_together(ratio, rows):
+    for common in COMMONS:
+        pair = Pair(**{**FOLDED, "ratio": ratio, "common": common})
+        assert pair.orders == rows
+        figure = pair.gradient()
+        assert figure["offset_x_um"] == pytest.approx(0, abs=1e-3)
+        assert figure["offset_y_um"] == pytest.approx(0, abs=1e-3)
+        for plan in pair.plans:
+            ends = plan.islands[0][0] + plan.islands[-1][1]
+            edges = sorted(finger.edge for finger in plan.fingers)
+            assert [ends - edge - plan.l for edge in reversed(edges)] == edges
+        assert max(plan.islands[-1][1] for plan in pair.plans) == pair.plan.islands[-1][1]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ratio": "2:2"}, "cannot fold"),      # A / BB / A: the outer rows narrower than the middle one
+    ({"ratio": "2:4"}, "cannot fold"),      # BAB / nothing / BAB: no middle row
+    ({"ratio": "1:3"}, "even finger count"),
+    ({"pattern": "ABBA", "ratio": "1:1", "nf": 4}, "only in pattern centroid"),
+    ({"rows": 2}, "rows must be 1 or 3"),
+    ({"rows": "3"}, "rows must be 1 or 3"),
+])
+def test_fold_that_cannot_be_drawn_is_refused(change, message):
+    with pytest.raises(PrimitiveError, match=message):
+        Pair(**{**FOLDED, **change})
+
+
+def test_fold_fragment_has_a_line_for_every_finger_of_every_row():
+    lines = [line for line in Pair(**FOLDED).fragment().splitlines() if line.startswith("X")]
+    assert len(lines) == 11 + 6
+    assert sum(" DA G SA B " in line for line in lines) == 1
+    assert sum(" DB G SB B " in line for line in lines) == 10
+    assert sum(" B B B B " in line for line in lines) == 6
+
+
+@pytest.mark.parametrize("common", COMMONS)
+def test_drawn_fold_passes_the_audit(tmp_path, common):
+    pair = Pair(**{**FOLDED, "common": common})
+    paths = pair.write(tmp_path)
+    result = audit.audit(paths["gds"], folded_rings(tmp_path, pair.name))
+    assert result.ok, audit.report(result)
+    assert result.gates == 11 + 6 and len(result.rings) == 1
+
+
+def test_drawn_fold_has_each_port_labelled_once_and_every_bus_as_a_pin():
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell("cascode")
+    found = Pair(**FOLDED).place(cell)
+    labels = []
+    for layer in ("met1", "met2"):
+        labels += [shape.text.string for shape in cell.shapes(layout.layer(*kit.LABELS[layer])).each()]
+    assert sorted(labels) == sorted(GATE_PORTS)
+    for port in ("DA", "DB", "SA", "SB", "G"):
+        boxes = [box for layer, box in found[port] if layer == "met2"]
+        assert len(boxes) == 3 and len({box.bottom for box in boxes}) == 3, port
+    assert [layer for layer, _box in found["B"]] == ["met1"]
+
+
+RULES = [("poly", 0.21), ("met1", 0.14), ("met2", 0.14), ("diff", 0.27)]
+
+
+@pytest.mark.parametrize("change", [{}, {"common": "source"}, {"ratio": "2:6", "l": 0.5},
+                                    {"dev": "pfet_01v8_lvt", "ring": "nwell", "ratio": "4:5"}])
+def test_drawn_fold_keeps_its_spacings(change):
+    layout, cell, _pins = Pair(**{**FOLDED, **change}).layout()
+    for layer, space in RULES:
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[layer]))).merged()
+        assert region.space_check(round(space / kit.DBU)).is_empty(), layer
+
+
+def spacing_errors(box_a, box_b, space):
+    region = db.Region(db.Box(*box_a)) + db.Region(db.Box(*box_b))
+    return region.merged().space_check(round(space / kit.DBU)).count()
+
+
+def test_spacing_check_sees_a_gap_just_under_the_rule():
+    assert spacing_errors((0, 0, 200, 200), (200 + 140, 0, 600, 200), 0.14) == 0
+    assert spacing_errors((0, 0, 200, 200), (200 + 135, 0, 600, 200), 0.14) == 1
+
+
+def lower_left(pair):
+    """The bottom row's left dummy gate and the ring's outer corner, from the cell's lower-left corner."""
+    layout, cell, _pins = pair.layout()
+    corner = cell.bbox().p1
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
+             & db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"]))))
+    gate = min((polygon.bbox() for polygon in gates.each()), key=lambda box: (box.bottom, box.left))
+    ring = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["tap"]))).bbox()
+    return gate.p1 - corner, ring.p1 - corner
+
+
+def test_fold_keeps_the_bottom_row_and_ring_where_one_row_has_them():
+    one, three = Pair(**SELF_CASCODE), Pair(**FOLDED)
+    assert three.plan.fingers[0].dummy and three.plan.fingers[0].edge == one.plan.fingers[0].edge
+    assert lower_left(three) == lower_left(one)
+
+
+ONE_ROW = tomllib.loads((Path(__file__).parent / "cases" / "pair_one_row.toml").read_text())["cell"]
+
+
+@pytest.mark.parametrize("entry", ONE_ROW, ids=[entry["name"] for entry in ONE_ROW])
+def test_one_row_pair_is_drawn_as_before(entry):
+    parameters = {key: item for key, item in entry.items() if key != "digest"}
+    assert pair_one_row.digest(Pair(**parameters)) == entry["digest"]
+    assert pair_one_row.digest(Pair(**parameters, rows=1)) == entry["digest"]

@@ -200,8 +200,9 @@ def test_layout_passes_its_audit(built):
 
 def test_build_writes_only_under_its_folder(tmp_path):
     paths = build.build(tmp_path / "tsense")
-    assert {path.name for path in paths.values()} == {"sizes.toml", *(f"{cell}.{kind}" for cell in build.CELLS
-                                                                      for kind in ("spice", "gds"))}
+    assert {path.name for path in paths.values()} == {"sizes.toml", "blockages.toml",
+                                                      *(f"{cell}.{kind}" for cell in build.CELLS
+                                                        for kind in ("spice", "gds"))}
     assert all(path.is_relative_to(tmp_path / "tsense") and path.is_file() for path in paths.values())
 
 

@@ -12,7 +12,7 @@ from fiemo.primitive import new_layout
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs"))
 
-from tsense.packing import Devices  # noqa: E402
+from fiemo.placement import Devices  # noqa: E402
 
 NOMINAL = {"nfet_03v3_nvt": (0.42, 0.9), "nfet_g5v0d10v5": (0.8, 15.0)}
 # each limit of the model bins, a value on it or just inside, and the next grid value outside

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import jinja2
 
-from . import (cap, cap_layout, comparator, comparator_layout, latch, latch_layout, ptat, ptat_layout, reference,
-               reference_layout, vtoi, vtoi_layout)
+from . import (cap, cap_layout, comparator, comparator_layout, floorplan, latch, latch_layout, ptat, ptat_layout,
+               reference, reference_layout, vtoi, vtoi_layout)
 
 HERE = Path(__file__).parent
 CELLS = ("tsense_ptat", "tsense_vtoi", "tsense_cap", "tsense_cmp_hi", "tsense_cmp_lo", "tsense_latch", "tsense_ref")
@@ -24,7 +24,8 @@ def netlist(sizes, path, cell):
 
 
 def build(out):
-    """Write build/tsense/sizes.toml and each cell's CELL.spice and CELL.gds; return their paths."""
+    """Write build/tsense/sizes.toml, each cell's CELL.spice and CELL.gds, and the blockages of the cells that the
+    placement table is checked against; return their paths."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     sizes = ptat.size(ptat.read_targets(), out / "sizing")
@@ -39,4 +40,7 @@ def build(out):
         layout, _top = LAYOUTS[cell].place(sizes)
         paths[f"{cell}.gds"] = out / f"{cell}.gds"
         layout.write(str(paths[f"{cell}.gds"]))
+
+    # the placement table against the cells just drawn
+    paths["blockages"] = floorplan.check(HERE / "floorplan.toml", out, out / "blockages.toml", CELLS)
     return paths

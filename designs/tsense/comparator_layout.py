@@ -15,8 +15,8 @@ from fiemo.mirror import Mirror
 from fiemo.pair import sequence
 from fiemo.primitive import new_layout, whole
 
-from .packing import TAP_GAP, WELL_GAP, Strand, centroid_or_interdigitated
-from .ptat_layout import PAD, STUB_SPACE, TRACK, TRACK_PITCH, Fingers, Router, corner
+from fiemo.placement import (PAD, STUB_SPACE, TAP_GAP, TRACK, TRACK_PITCH, WELL_GAP, Fingers, Router, Strand,
+                             centroid_or_interdigitated, corner)
 
 PORTS = ("VDD", "VSS", "IN", "REF", "PBIAS", "OUTB")
 VIA2 = rule("via2.1a")

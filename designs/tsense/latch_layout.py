@@ -14,7 +14,7 @@ from fiemo.devices import (BREAK, BUS, CONTACT, M1_STRIP, RING, VIA, Canvas, Fin
 from fiemo.geometry import nm, rule
 from fiemo.primitive import new_layout, pins
 
-from .packing import PAD_HALF, TAP_GAP, ShortRow
+from fiemo.placement import PAD_HALF, TAP_GAP, ShortRow
 
 NAME = "tsense_latch"
 PORTS = ("VDD", "VSS", "SETB", "RESETB", "Q", "QB", "OUT")

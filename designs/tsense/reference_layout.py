@@ -1,12 +1,11 @@
 """Layout of tsense_ref: the two bias strings in one pfet cell, both native follower stacks folded into rows of one
 ringed cell, and each level's lower device in a cell of its own, packed in columns under met3 tracks by
-packing.place."""
+placement.place."""
 
 import math
 
-from . import packing
-from .packing import Devices
-from .ptat_layout import Fingers
+from fiemo import placement
+from fiemo.placement import Devices, Fingers
 
 NAME = "tsense_ref"
 PORTS = ("VDD", "VSS", "PBIAS", "REFH", "REFL")
@@ -60,4 +59,4 @@ def blocks(sizes):
 
 
 def place(sizes):
-    return packing.place(NAME, PORTS, blocks(sizes), ASPECT)
+    return placement.place(NAME, PORTS, blocks(sizes), ASPECT)

@@ -1,13 +1,12 @@
 """Layout of tsense_vtoi: fiemo's Pair, Mirror and rows of single devices, each a cell of its own with its ring,
-packed in columns under met3 tracks by packing.place."""
+packed in columns under met3 tracks by placement.place."""
 
 from fiemo import kit
 from fiemo.mirror import Mirror
 from fiemo.pair import Pair
 
-from . import packing
-from .packing import Devices, centroid_or_interdigitated, pair_pattern
-from .ptat_layout import Fingers
+from fiemo import placement
+from fiemo.placement import Devices, Fingers, centroid_or_interdigitated, pair_pattern
 
 NAME = "tsense_vtoi"
 PORTS = ("VDD", "VSS", "VPTAT", "PBIAS", "CT", "Q", "QB")
@@ -83,4 +82,4 @@ def blocks(sizes):
 
 
 def place(sizes):
-    return packing.place(NAME, PORTS, blocks(sizes), ASPECT)
+    return placement.place(NAME, PORTS, blocks(sizes), ASPECT)

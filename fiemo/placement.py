@@ -1,17 +1,20 @@
-"""Transistor cells of fiemo's Pair, Mirror and rows of single devices, each a cell of its own with its ring,
-packed in columns under met3 tracks, one track a net in each column, with met4 jumpers between the columns."""
+"""Placement and routing of a block's transistor cells: rows of single devices beside fiemo's Pair and Mirror, each
+a cell of its own with its ring or in a ring shared with its neighbours, packed in columns under met3 tracks, one
+track a net in each column, with stubs on met2 from every pin to its track and met4 jumpers between the columns."""
 
 import klayout.db as db
 
-from fiemo import devices, kit
-from fiemo.devices import (BUS, BUS_PITCH, CONTACT, GATE_CONTACT_GAP, M1_STRIP, MCON, RING, RING_CLEARANCE, VIA,
-                           Canvas, Ring, orient, plan_row, ring_inner)
-from fiemo.geometry import column, nm, rule, up
-from fiemo.mirror import ROW_GAP, STRAP_GAP, STRAP_PITCH
-from fiemo.primitive import new_layout, pins
+from . import devices, kit
+from .devices import (BUS, BUS_PITCH, CONTACT, GATE_CONTACT_GAP, M1_STRIP, MCON, RING, RING_CLEARANCE, VIA, Canvas,
+                      Ring, Row, orient, plan_row, ring_inner, ringed, shared_well)
+from .geometry import column, nm, rule, up
+from .mirror import ROW_GAP, STRAP_GAP, STRAP_PITCH
+from .primitive import new_layout, pins, ring_for
 
-from .ptat_layout import PAD, TRACK, TRACK_PITCH, Router, route_block
-
+TRACK = nm(0.50)
+TRACK_PITCH = nm(1.10)
+PAD = nm(0.50)
+STUB_SPACE = nm(0.20)
 WELL_GAP = nm(1.30)         # past nwell.2a between the wells of two pfet cells
 TAP_GAP = nm(0.50)          # beside an nfet cell, whose edge is the implant round its ring's tap
 COLUMN_GAP = WELL_GAP
@@ -24,6 +27,115 @@ PAD_HALF = nm(0.25)         # half the met2 of a bus beyond its end contacts
 INTERNAL_PAD = nm(0.35)     # met1 over an internal strip's cuts, tall enough for m1.6 at the strip width
 BUS_SPACE = nm(0.28)        # between the ends of two buses that share a track
 FIRST_BUS = nm(0.75)        # from the diffusion's edge to the axis of the nearest bus below, as in a Row
+# Between two primitives stacked in a shared ring: past the implant, lvtn and npc spacings of the shapes that face
+# each other across it.
+GROUP_GAP = nm(0.40)
+
+
+class Fingers:
+    """Fingers of one device in a row with dummies and the device's own ring, for a device that no primitive
+    pairs with another."""
+
+    ports = ("D", "G", "S", "B")
+
+    def __init__(self, dev, w, l, count, name, dummies=1, ring=None):
+        self.device = kit.device(dev)
+        self.device.check(w, l)
+        self.name = name
+        self.ring = ring_for(self.device, ring, dummies)
+        fingers = orient(["M"] * count, "S", {"M": "D"}, {"M": "G"})
+        self.plan = plan_row(fingers, nm(w), nm(l), dummies, device=self.device)
+
+    def place(self, cell):
+        row = Row(self.device, self.plan, below=["S", "D"], above=["G"])
+        self.placed_rows = [(db.Trans(), ringed(Canvas(cell), row, self.ring))]
+        return pins(cell, self.ports)
+
+
+class Router:
+    """Stubs on met2 from each pin to its net's met3 track, the vias at both ends, and the tracks themselves.
+
+    Shapes are collected first and drawn once the stubs are known to clear each other."""
+
+    def __init__(self):
+        self.shapes = []            # (layer, db.Box)
+        self.stubs = []             # (net, db.Box) on met2
+        self.reach = {}             # net: [bottom, top] of its track
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+
+    def square(self, layer, x, y, size):
+        self.add(layer, db.Box(x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2))
+
+    def up_from_met1(self, x, y):
+        self.square("via", x, y, rule("via.1a"))
+        self.square("met1", x, y, PAD)
+        self.square("met2", x, y, PAD)
+
+    def stub(self, net, layer, x, y, track_x, height):
+        """Met2 from (x, y) to the track, with a via up from met1 at x where the pin is on met1."""
+        if layer == "met1":
+            self.up_from_met1(x, y)
+        low, high = sorted((x, track_x))
+        box = db.Box(low - PAD // 2, y - height // 2, high + PAD // 2, y + height - height // 2)
+        self.add("met2", box)
+        self.square("via2", track_x, y, rule("via2.1a"))
+        self.square("met2", track_x, y, PAD)
+        self.stubs.append((net, box))
+        span = self.reach.setdefault(net, [y, y])
+        span[0], span[1] = min(span[0], y), max(span[1], y)
+
+    def jumper(self, start, end):
+        """Met2 between two met1 points on one level, with a via at each end."""
+        (x1, y), (x2, _y) = start, end
+        self.up_from_met1(x1, y)
+        self.up_from_met1(x2, y)
+        low, high = sorted((x1, x2))
+        self.add("met2", db.Box(low - PAD // 2, y - PAD // 2, high + PAD // 2, y + PAD // 2))
+
+    def clashes(self):
+        """Pairs of stubs of different nets closer than the met2 spacing with margin."""
+        found = []
+        for n, (net, box) in enumerate(self.stubs):
+            for other, other_box in self.stubs[n + 1:]:
+                if net != other and box.enlarged(STUB_SPACE, STUB_SPACE).overlaps(other_box):
+                    found.append((net, other))
+        return found
+
+    def draw(self, canvas, xs, ports):
+        """The shapes, each net's track at its x, and a label on the track of each of ports."""
+        for layer, box in self.shapes:
+            canvas.box(layer, box.left, box.bottom, box.right, box.top)
+        for net, x in xs.items():
+            bottom, top = self.reach[net]
+            canvas.box("met3", x - TRACK // 2, bottom - PAD // 2, x + TRACK - TRACK // 2, top + PAD // 2)
+            if net in ports:
+                canvas.label("met3", net, x, (bottom + top) // 2)
+
+
+def corner(box, side):
+    """The centre of a ring's corner at one end (left or right) of its labelled bottom strip."""
+    half = box.height() // 2
+    x = box.right - half if side == "right" else box.left + half
+    return x, box.bottom + half
+
+
+def metal(shapes, layer, trans):
+    found = [box.transformed(trans) for shape_layer, box in shapes if shape_layer == layer]
+    if not found:
+        raise RuntimeError(f"a pin has no shape on {layer}")
+    return found
+
+
+def route_block(router, found, nets, trans, xs):
+    for port, net in nets.items():
+        if port == "B":
+            x, y = corner(metal(found[port], "met1", trans)[0], "right")
+            router.stub(net, "met1", x, y, xs[net], PAD)
+            continue
+        box = max(metal(found[port], "met2", trans), key=lambda box: box.right)
+        router.stub(net, "met2", box.right, box.center().y, xs[net], box.height())
 
 
 class ChainRow(devices.Row):
@@ -50,9 +162,10 @@ class Devices:
     a gate bus and a strip bus of one row (a diode), are strapped together beyond the rows' left end, as in a
     Mirror, and only the first of them is labelled."""
 
-    def __init__(self, dev, l, rows, name, internal=(), dummies=1):
+    def __init__(self, dev, l, rows, name, internal=(), dummies=1, ring=None):
         self.device = kit.device(dev)
         self.name = name
+        self.ring = ring_for(self.device, ring, dummies)
         self.internal = set(internal)
         self.rows = []          # (plan, below, above, net of each bus)
         ports = []
@@ -103,12 +216,81 @@ class Devices:
             canvas.label("met2", net, points[0].x, points[0].y)
 
         boxes = [db.Box(*row.extent).transformed(trans) for trans, row, _nets in drawn]
-        inner = ring_inner((strap_left, min(box.bottom for box in boxes), max(box.right for box in boxes),
-                            max(box.top for box in boxes)))
+        extent = (strap_left, min(box.bottom for box in boxes), max(box.right for box in boxes),
+                  max(box.top for box in boxes))
+        self.placed_rows = [(trans, row) for trans, row, _nets in drawn]
+        if self.ring == "shared":
+            shared_well(canvas, self.device, extent)
+            return pins(cell, self.ports)
+        inner = ring_inner(extent)
         Ring(self.device.ring, "B").draw(canvas, inner)
         for trans, row, _nets in drawn:
             row.reach(canvas, inner, trans)
         return pins(cell, self.ports)
+
+
+class Group:
+    """Primitives of one ring type stacked bottom to top inside one ring round them all, each a cell of its own drawn
+    with ring shared, and the dummy ties of every row run out to that ring. The ring list names the ring for each
+    primitive, with the group's rail.
+
+    members lists (primitive, net of each of its ports), and the group's ports are those of member n as n.PORT,
+    with B for the ring."""
+
+    def __init__(self, name, members, rail, gap=GROUP_GAP):
+        kinds = {primitive.device.ring for primitive, _nets in members}
+        if len(kinds) != 1:
+            raise ValueError(f"group {name} mixes ring types {', '.join(sorted(kinds))}")
+        shared = [primitive.name for primitive, _nets in members if primitive.ring != "shared"]
+        if shared:
+            raise ValueError(f"group {name} holds primitives with rings of their own: {', '.join(shared)}")
+        self.name = name
+        self.members = members
+        self.rail = rail
+        self.gap = gap
+        self.kind = kinds.pop()
+        self.device = members[0][0].device
+        self.nets = {f"{number}.{port}": net for number, (_primitive, nets) in enumerate(members)
+                     for port, net in nets.items() if port != "B"}
+        self.nets["B"] = rail
+        self.ports = tuple(self.nets)
+
+    def place(self, cell):
+        layout, canvas = cell.layout(), Canvas(cell)
+        placed, y = [], 0
+        for primitive, _nets in self.members:
+            member = layout.create_cell(primitive.name)
+            found = primitive.place(member)
+            box = unwelled(member)
+            trans = db.Trans(db.Vector(-box.left, y - box.bottom))
+            cell.insert(db.CellInstArray(member.cell_index(), trans))
+            placed.append((primitive, found, trans))
+            y += box.height() + self.gap
+
+        extent = unwelled(cell)
+        inner = ring_inner((extent.left, extent.bottom, extent.right, extent.top))
+        Ring(self.kind, self.rail).draw(canvas, inner)
+        found = {}
+        for number, (primitive, shapes, trans) in enumerate(placed):
+            for row_trans, row in primitive.placed_rows:
+                row.reach(canvas, inner, trans * row_trans)
+            for port, boxes in shapes.items():
+                if port == "B":
+                    continue
+                found[f"{number}.{port}"] = [(layer, box.transformed(trans)) for layer, box in boxes]
+        found["B"] = pins(cell, [self.rail])[self.rail]
+        return found
+
+
+def unwelled(cell):
+    """The cell's bounding box on every layer but nwell. The wells of a shared ring's members overlap their
+    neighbours' and merge with the ring's, so they take no room of their own."""
+    layout, box = cell.layout(), db.Box()
+    well = layout.find_layer(*kit.LAYERS["nwell"])
+    for index in layout.layer_indexes():
+        if index != well:
+            box += cell.bbox_per_layer(index)
+    return box
 
 
 class ShortRow(devices.Row):
