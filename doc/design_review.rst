@@ -7,8 +7,9 @@ holds the cases of a second review of the plan, read from the plan and the speci
 The third holds the findings of the review of the changed plan, the fourth those found while building
 ``tsense_ptat``, the fifth the finding measured after it landed, the sixth those found while building
 ``tsense_vtoi`` and ``tsense_cap``, the seventh those found while building the comparators ``tsense_cmp_hi``
-and ``tsense_cmp_lo``, the eighth those found while building the latch ``tsense_latch``, and the ninth those
-found while building the references ``tsense_ref`` with the review of that design's departures from the plan. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
+and ``tsense_cmp_lo``, the eighth those found while building the latch ``tsense_latch``, the ninth those
+found while building the references ``tsense_ref`` with the review of that design's departures from the plan, and
+the tenth those of the review of the assembly plan with those found while drawing the floorplan. Run 1 is ``.ci/run`` on a clean clone of commit 5747560, whose figures are listed in
 ``doc/tsense_ptat.md``. Run 2 is ``.ci/run`` on a clean clone of commit 06802c7, whose figures are listed in
 ``doc/tsense_vtoi.md``. Run 5 is ``.ci/run`` on a clean clone of commit 8925af5, whose figures are listed in
 ``doc/tsense_cmp.md``. Run 8 is ``.ci/run`` on a clean clone of commit 87446ad, whose figures are listed in
@@ -603,3 +604,78 @@ fs, 50 °C; the joined converter with the real references at fs, 34.2 kHz and 37
 348.9 mV), mostly a gain error that the trim removes, and the share stayed within 0.013 to 0.077 °C. Not checked
 in the review: the converter's residual with the real references, the comparators' shares with moving references,
 start-up at ss, 0 °C, fs, 0 °C at 0.9 V, mismatch at ss and ff, and the full 40 samples.
+
+Review of the assembly plan and the floorplan
+---------------------------------------------
+
+Findings F1 to F4 come from the review of the assembly plan in the shared design review record. Findings A1 and A2
+came up while drawing the floorplan. Run 12 is ``fiemo check tsense`` on the working tree that became the commit
+which added this table, and run 13 is ``.ci/run`` on a clean clone of that commit under ``taskset -c 0,1``, whose
+figures the closing note of that work gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1. A shared ring hides the ring_deleted fault
+     - The audit accepted any closed, tapped loop whose hole holds a cell's diffusion. On a copy of tsense_ptat
+       with the core's tap cleared and one p-tap loop drawn round the core and the copy, it passed
+       tsense_ptat_core.
+     - Breaks the faults check.
+     - A ``[[ring]]`` entry takes ``own = true``, and the audit then fails the ring under the rule ``own`` when its
+       loop also holds diffusion of another listed cell. tsense_ptat's list marks the core, which keeps its own
+       ring below the shared ones.
+     - ``tests/test_audit.py``, the own-ring tests, among them that case on the built tsense_ptat. The
+       ring_deleted and dummy_floating faults in run 12, caught with their earlier words.
+   * - F2. CI overruns 60 minutes on 2 cores
+     - Counted at a 5 ns step, the converter's benches and checks would take about 85 CPU-minutes against the 62
+       that CI had left, about 72 minutes in all.
+     - Breaks the CI rule.
+     - The linearity bench may run at 10 ns once a recorded pair of runs shows the step's effect under 0.05 °C,
+       and ``.ci/run`` is timed under ``taskset -c 0,1`` at every converter issue.
+     - Run 13, timed. The converter's benches are not built yet.
+   * - F3. The cells already use met3 and met4
+     - tsense_vtoi has 1,055 µm² of met4 and tsense_ref 124 µm², in the jumpers of ``fiemo.placement`` between
+       their columns, so a converter net on met4 across them would short. In ``build/tsense/blockages.toml``
+       tsense_vtoi leaves 25 of 56 horizontal and none of 276 vertical met4 tracks free, and tsense_ref 33 of 43
+       and 41 of 141.
+     - Breaks the assembled layout's DRC and LVS as planned.
+     - Each cell's free met4 and met5 tracks are written on every build, and the placement table puts the nets
+       over tsense_ptat, which uses nothing above met3, and on met5 over the supplies. The jumpers of tsense_vtoi
+       and tsense_ref are not moved down yet. Moved to met2 on a prototype, they found no free height inside
+       tsense_vtoi and ran beside its cells, which grew it from 34.06 to 42.5 µm in height.
+     - Open. ``designs/tsense/floorplan.py``'s fit check and ``tests/test_floorplan.py``, then the assembled
+       layout's DRC and LVS.
+   * - F4. The comparators' boxes were smaller than their drawn size
+     - At 1,700 µm² each the boxes were 362 µm² under the drawn cells.
+     - Takes area margin.
+     - Every box in ``designs/tsense/floorplan.toml`` is its cell's drawn size with about 0.5 µm on each side.
+     - ``tests/test_floorplan.py``, which holds every box to the drawn GDS within 1 µm on every side.
+   * - A1. tsense_ptat cannot reach its box with the pair in one row
+     - RB is 51.32 by 46.90 µm and the pair's row with its ring 60.50 µm wide, so the cell is at least 111.8 by
+       46.9 µm, 5,245 µm², against a box of about 4,600 µm². Redrawn with shared rings and the tracks over the
+       column it is 115.0 by 46.9 µm, 5,394 µm², against 6,235 µm² before. Folded into three rows the pair is 31.6
+       by 21.7 µm, but with the shared p-tap ring (55.7 by 12.9 µm) and n-tap ring (48.0 by 19.1 µm) above it the
+       column is still 55.7 µm wide and about 55 µm tall, taller than RB, because each cell stands alone in its
+       row of the column. The cell would be larger.
+     - Takes area margin; the converter's box is not reached.
+     - ``Pair(rows=3)`` draws the two-dimensional common centroid, signed off as cell pair_nfet_rows of the
+       primitives, with its bottom row where a one-row pair has it, so the dummy_floating fault keeps its words.
+       The fold waits for a placement that sets cells side by side under one set of tracks.
+     - Open. ``tsense:spec:area`` on ``signoff/pending``.
+   * - A2. The drawn cells do not fit the converter's box
+     - The placement table holds the drawn cells in a box of 184.4 by 126.6 µm, 23,345 µm², against the 18,000 µm²
+       that the floorplan asks for and the 20,000 µm² area row. The cells sum to 19,014 µm². tsense_vtoi (5,662
+       µm²) and tsense_ref (2,234 µm²) are as drawn before. Stacked in shared rings in three columns, a prototype
+       of tsense_vtoi came out at 7,485 µm², because with the rows of one type in one ring its columns leave no
+       free height for the met2 jumpers between them, and the jumpers ran beside the cells.
+     - Blocks the area row.
+     - A placement in ``fiemo.placement`` that sets narrow cells side by side in one shared ring under one set of
+       tracks, then tsense_vtoi and tsense_ref redrawn with it and the pair folded. Not made.
+     - Open. ``tsense:spec:area`` on ``signoff/pending``, with the table's figure in its reason.
+

@@ -10,10 +10,10 @@ This release holds the three primitives of the specification, Pair, Mirror and C
 the converter: the PTAT generator `tsense_ptat`, the V-to-I cell `tsense_vtoi` with its charge source and discharge
 sink, the timing capacitor `tsense_cap`, the two comparators `tsense_cmp_hi` and `tsense_cmp_lo`, the NAND SR latch
 `tsense_latch` with its output inverters and its XSPICE model, and the references `tsense_ref` for RefHigh and
-RefLow. The primitives are drawn in twelve configurations, audited for their rings, gate ties and dummy capacitor
+RefLow. The primitives are drawn in thirteen configurations, audited for their rings, gate ties and dummy capacitor
 plates, and signed off by `signoff/primitives.toml`. The seven cells are sized, drawn and signed off one by one by
 `signoff/tsense.toml`, which also holds the converter's locked rows that wait for the assembled converter. The
-manuals are `doc/primitives.md`, `doc/tsense_ptat.md`, `doc/tsense_vtoi.md`, `doc/tsense_cmp.md`,
+manuals are `doc/primitives.md`, `doc/tsense.md` with the converter's floorplan, `doc/tsense_ptat.md`, `doc/tsense_vtoi.md`, `doc/tsense_cmp.md`,
 `doc/tsense_latch.md` and `doc/tsense_ref.md`, and the design review findings with their coverage are in
 `doc/design_review.rst`.
 

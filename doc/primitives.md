@@ -3,7 +3,8 @@
 ## Pair
 
 A Pair is two matched devices, A and B, with a common source. Both sit in one row of fingers that share diffusion,
-with dummy fingers at each end and a guard ring around the whole. The same parameters drive the layout, the SPICE
+or a centroid folded into three rows, with dummy fingers at each end of every row and a guard ring around the
+whole. The same parameters drive the layout, the SPICE
 fragment and the gradient figure.
 
     fiemo pair --dev nfet_01v8_lvt --w 1 --l 4 --nf 4 --pattern ABBA --dummies 1 --ring ptap
@@ -20,9 +21,10 @@ fragment and the gradient figure.
 | `ratio` | units of A to units of B, such as 1:4 | 1:1 |
 | `pattern` | ABBA, ABAB, AABB or centroid | ABBA |
 | `dummies` | dummy fingers at each end of the row | 1 |
-| `ring` | ptap for nfets, nwell for pfets, or none | the device's own |
+| `ring` | ptap for nfets, nwell for pfets, none, or shared | the device's own |
 | `name` | cell and subcircuit name | pair |
 | `common` | the terminal that A and B share, source or gate | source |
+| `rows` | 1, or 3 for a centroid folded into three rows | 1 |
 
 A has `nf` times the first number of the ratio in fingers, and B `nf` times the second. ABBA, ABAB and AABB repeat
 their tile along the row and need equal sides, in multiples of two for ABBA and AABB. The centroid pattern gives a
@@ -80,6 +82,23 @@ gate without LVID is the kit's 5 V native device. The ring stays thin-oxide tap 
 it, and each row keeps 0.35 um free above and below its HVI, so rows stacked in one ring keep the 0.7 um HVI
 spacing.
 
+### Three rows
+
+A long centroid row, such as the 1:10 PTAT core of 60.5 um, can be folded with `rows = 3` into a two-dimensional
+common centroid. The middle row holds the A finger left over when A's count is odd, the outer rows share the other
+A fingers equally, and B fills the rest, so that each row reads the same from both ends and the bottom and top rows
+are alike. A and B then both have their centroid at the array's middle in x and in y. The outer rows are the
+shortest arrangement that is still as wide as the middle row. The 1:10 core becomes B B B B, B A B, B B B B, 31.6
+by 21.7 um with its ring. A count with no such arrangement is refused, such as 2:2, whose outer rows would be
+narrower than the middle one, 2:4, which leaves no middle row, or odd counts on both sides, and so is any pattern
+other than centroid.
+
+The rows are stacked 0.3 um apart, each with the buses of every port, and met1 straps beyond the rows' right end
+join the buses of one net. One ring encloses all three rows. The bottom row and the ring's lower-left corner keep the
+places that a one-row pair of the same device has, so a report that names a place in the bottom row names the same
+place after the fold. Each port is labelled once, on the bottom row, and `place()` returns the buses of all three
+rows.
+
 ### Netlist fragment
 
 The fragment is a subcircuit with ports `DA DB GA GB S B`, or `DA DB SA SB G B` for a common gate, and one line
@@ -90,8 +109,9 @@ runner always sets it, as does `[spice]` in the sign-off configuration.
 
 ### Gradient figure
 
-`gradient.json` gives the centroids of A and B along the row, their offset, and the threshold mismatch that a
-linear gradient of 1 mV/um in x or in y would give. A single row has no offset in y. ABBA gives no offset in x. AABB
+`gradient.json` gives the centroids of A and B, their offset, and the threshold mismatch that a linear gradient of
+1 mV/um in x or in y would give. A single row has no offset in y, and three rows take each finger at its row's
+diffusion centre. ABBA gives no offset in x. AABB
 at the README's sizes gives −8.56 um, that is two finger pitches of 4.28 um, which `tests/test_pair.py` holds to the
 hand calculation.
 
@@ -117,7 +137,7 @@ around the whole.
 | `pattern` | centroid or interdigitated | centroid |
 | `rows` | 1 or 2 | 1 |
 | `dummies` | dummy fingers at each end of each row | 1 |
-| `ring` | ptap for nfets, nwell for pfets, or none | the device's own |
+| `ring` | ptap for nfets, nwell for pfets, none, or shared | the device's own |
 | `diode` | the reference's gate tied to its drain | true |
 | `name` | cell and subcircuit name | mirror |
 
@@ -267,6 +287,16 @@ only. `fiemo.resistor.chain` reads the segments of a string in order from one en
 compares RB's extracted string with the schematic's segment by segment in its place. The audit does not check a
 resistor's ring, because it judges a ring by the diffusion that it encloses and a poly resistor has none.
 
+## Shared rings
+
+A block may enclose several primitives of one ring type in one ring instead of a ring each. Each primitive is then
+drawn with `ring = "shared"`, which draws its rows, dummies and ties but no ring, and for a pfet an nwell 0.6 um
+round its rows. `fiemo.placement.Group` stacks such primitives bottom to top 0.4 um apart, each a cell of its own,
+draws one ring round them all labelled with the rail's name, and runs every dummy tie out to that ring. The block's
+ring list names the shared ring for each primitive, with the rail's name as its rail, and the audit judges each as
+it judges a ring of its own. A primitive whose ring a planted fault removes keeps a ring of its own, marked
+`own = true`, as the next section says.
+
 ## Audit
 
 `fiemo audit GDS --rings LIST` checks the layout alone. The list is a TOML file beside the cell's source,
@@ -282,6 +312,11 @@ cell and the rail of its dummy units. The audit fails a cell whose ring
 
 It also fails any gate whose poly reaches no diffusion, tap or labelled pin. A missing or unreadable GDS or
 list ends with exit status 2, a failed check with 1. The report starts with `AUDIT PASS` or `AUDIT FAIL`.
+
+Any closed loop that holds all the cell's diffusion counts as its ring, so a loop shared with neighbouring cells
+would pass for a ring that has been lost. A `[[ring]]` entry with `own = true` therefore fails, under the rule
+`own`, when its loop also holds diffusion of any other cell of the list, and the finding names those cells. The
+key takes `true` or `false` and defaults to `false`, and any other value fails when the list is read.
 
 ### Capacitor plates
 
@@ -322,7 +357,7 @@ corner to corner, so their longest stretch is 0.34 um.
 
 ## Sign-off of the primitives
 
-`signoff/primitives.toml` holds twelve cells, whose parameters are in `designs/primitives/cells.toml`. Every cell
+`signoff/primitives.toml` holds thirteen cells, whose parameters are in `designs/primitives/cells.toml`. Every cell
 passes the kit's DRC in KLayout and Magic and LVS with sizes, and `make check` runs the audit on each cell against
 its list before signoff.
 
@@ -332,6 +367,7 @@ its list before signoff.
 | pair_pfet | the same pair of pfet_01v8_lvt in an nwell ring | mismatch |
 | pair_nfet_core, pair_pfet_core | minimum core gates, with two dummies and with single alternating fingers | none |
 | pair_nfet_centroid | a 1:4 centroid row | none |
+| pair_nfet_rows | the PTAT core's 1:10 self-cascode folded into three rows, 31.6 by 21.7 um | none |
 | pair_pfet_short | a minimum-length low-threshold pfet | none |
 | mirror_pfet | the README's mirror, the converter's charge source | mirror |
 | mirror_nfet | an nfet_01v8_lvt 1:1:1 centroid mirror in a ptap ring, the converter's discharge sink | mirror |

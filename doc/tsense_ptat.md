@@ -49,7 +49,7 @@ tt, 27 °C) and writes `build/tsense/sizes.toml`. The sizes of run 1 follow.
 | start-up sense and kick | nfet_01v8 | 1 × 1 | 1 each |
 | RB | res_high_po, 0.35 um | 70 segments of 40 um | |
 
-Each row of fingers has one dummy at each end and a ring of its own. The pfet_01v8 pull-up is 10 um long because
+Each row of fingers has one dummy at each end. The pfet_01v8 pull-up is 10 um long because
 the kit's bin for 0.42/20 um stops ngspice at ss.
 
 ## Sizing
@@ -116,8 +116,12 @@ and the IB ratio, and ramps a second copy of the cell from 0 V in 10 us for the 
 | ptat_ib_typical, nA at 27 °C | at most 30 | 26.35 | | | | |
 | ptat_ib_corners, nA at 50 °C | at most 40 | | 24.75 | 31.97 | 27.11 | 28.46 |
 | ptat_ib_ratio, % | −2.5 to 2.5 | 1.66 | 1.85 | 1.58 | 1.93 | 1.84 |
-| ptat_startup, ms at 0 °C | at most 0.2 | 0.0125 | 0.0125 | 0.0125 | 0.0155 | 0.0113 |
-| ptat_startup, ms at 50 °C | at most 0.2 | 0.0101 | 0.0107 | 0.0100 | 0.0115 | 0.0101 |
+| ptat_startup, ms at 0 °C | at most 0.2 | 0.0135 | 0.0145 | 0.0135 | 0.0185 | 0.0115 |
+| ptat_startup, ms at 50 °C | at most 0.2 | 0.0107 | 0.0112 | 0.0107 | 0.0115 | 0.0107 |
+
+The start-up rows come from run 12, `fiemo check tsense` on the redrawn layout described under Layout. Run 12 read
+the other rows the same as run 1 to the digits given. On run 1's layout the start-up times were 0.0100 to
+0.0155 ms.
 
 The slope row's limit is the sizing code's 0.182 mV/K less 15 %, which
 `tests/test_ptat.py::test_slope_row_is_the_prediction_less_fifteen_percent` keeps in step with the sizing code.
@@ -137,22 +141,29 @@ leaves the rest of the 1 µA supply_corners row for leakage.
 
 ## Layout
 
-The transistor cells are stacked on the left, each in its own ring. A channel of met3 tracks runs beside them,
-one for each net, reached by met2 stubs from the cells' buses and rings, and RB stands on the right. The ports are
-labelled on their met3 tracks.
+The PTAT pair stands at the bottom of the transistor column in a ring of its own, outside every shared ring,
+because the ring_deleted fault removes that ring and the audit's `own` mark holds it to the pair alone. Above it
+the copy M1 and the start-up kick pair share one p-tap ring on VSS, and above those the bias mirror, folded into
+two rows whose second is the first turned through 180 degrees, shares one n-tap loop on VDD with the pull-up. Each
+transistor cell is a cell of its own, drawn with `ring = "shared"` where it sits in a shared ring, and the ring list
+names the shared ring for each cell with its rail. Six met3 tracks run over the right end of the column, one for
+each net, and VSS and R run beside it next to RB, so that RB's stubs cross no cell. Met2 stubs join the cells'
+buses and rings to the tracks. The ports are labelled on their tracks. The cell uses no layer above met3.
 
 | Cell | W × H, um | um² |
 |---|---|---|
-| tsense_ptat_core, M2 and M4 | 60.5 × 8.8 | 534 |
-| tsense_ptat_copy, M1 | 55.4 × 7.5 | 413 |
-| tsense_ptat_kick, start-up sense and kick | 9.2 × 7.8 | 71 |
-| tsense_ptat_mirror, bias mirror | 71.8 × 8.9 | 641 |
-| tsense_ptat_pull_up, start-up pull-up | 34.8 × 5.9 | 204 |
+| tsense_ptat_core, M2 and M4, with its ring | 60.5 × 8.8 | 534 |
+| tsense_ptat_nfets, M1 and the kick pair in one ring | 55.7 × 12.9 | 719 |
+| tsense_ptat_pfets, the mirror in two rows and the pull-up in one ring | 48.0 × 19.1 | 919 |
 | tsense_ptat_rb, RB | 51.3 × 46.9 | 2,407 |
-| tsense_ptat, bounding box | 133.0 × 46.9 | 6,235 |
+| tsense_ptat, bounding box | 115.0 × 46.9 | 5,394 |
 
-The core is within the plan's 600 um² and RB within its 2,500 um². The bounding box leaves space beside the
-narrower transistor cells, which the converter's floorplan is left to use.
+The cell was 133.0 by 46.9 um, 6,235 um², with each transistor cell in a ring of its own and the tracks in a
+channel beside the column. Its height is RB's, and its width is the pair's row of 60.5 um beside RB. The floorplan's
+box of about 4,600 um² needs the pair folded as well, which `Pair(rows=3)` draws as a two-dimensional common
+centroid of 31.6 by 21.7 um (cell pair_nfet_rows of the primitives). Folded, the pair is taller than the room that
+the other cells leave beside it under RB's height, so the fold waits for a placement that sets cells side by side
+under one set of tracks. `doc/design_review.rst` gives the figures as finding A1.
 
 ## Limits
 
