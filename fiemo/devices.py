@@ -386,6 +386,18 @@ def ringed(canvas, row, ring):
     return row
 
 
+def enclosed(canvas, device, drawn, extent, ring):
+    """The ring round rows drawn through their placements, given as (trans, row), with every dummy strap run into
+    it, or for a shared ring a pfet's well alone. extent is what the ring must enclose."""
+    if ring == "shared":
+        shared_well(canvas, device, extent)
+    elif ring != "none":
+        inner = ring_inner(extent)
+        Ring(ring, "B").draw(canvas, inner)
+        for trans, row in drawn:
+            row.reach(canvas, inner, trans)
+
+
 def shared_well(canvas, device, extent):
     """The nwell of a pfet row inside a shared ring, drawn with the row so that every device's body is in its own
     cell's well; the ring's well round the whole group joins it."""

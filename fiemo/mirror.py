@@ -9,7 +9,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from . import kit
-from .devices import BUS, M1_STRIP, VIA, Canvas, Finger, Ring, Row, orient, plan_row, ring_inner, shared_well
+from .devices import BUS, M1_STRIP, VIA, Canvas, Finger, Row, enclosed, orient, plan_row
 from .geometry import nm, rule
 from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, row_fragment, whole, write_views
 
@@ -177,13 +177,7 @@ class Mirror:
         boxes = [db.Box(*row.extent).transformed(trans) for trans, row in drawn]
         extent = (strap_left, min(box.bottom for box in boxes), max(box.right for box in boxes),
                   max(box.top for box in boxes))
-        if self.ring == "shared":
-            shared_well(canvas, self.device, extent)
-        elif self.ring != "none":
-            inner = ring_inner(extent)
-            Ring(self.ring, "B").draw(canvas, inner)
-            for trans, row in drawn:
-                row.reach(canvas, inner, trans)
+        enclosed(canvas, self.device, drawn, extent, self.ring)
         return pins(cell, self.ports)
 
     def layout(self):

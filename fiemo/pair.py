@@ -6,8 +6,7 @@ import re
 import klayout.db as db
 
 from . import kit
-from .devices import (BUS, M1_STRIP, VIA, Canvas, Finger, Ring, Row, orient, plan_row, ring_inner, ringed,
-                      shared_well)
+from .devices import BUS, M1_STRIP, VIA, Canvas, Finger, Row, enclosed, orient, plan_row, ringed
 from .geometry import down, nm
 from .mirror import ROW_GAP, STRAP_GAP, STRAP_PITCH, figure
 from .primitive import PrimitiveError, cell_name, new_layout, pins, ring_for, row_fragment, whole, write_views
@@ -205,13 +204,7 @@ class Pair:
         boxes = [db.Box(*row.extent).transformed(trans) for trans, row in drawn]
         extent = (min(box.left for box in boxes), min(box.bottom for box in boxes), strap_right,
                   max(box.top for box in boxes))
-        if self.ring == "shared":
-            shared_well(canvas, self.device, extent)
-        elif self.ring != "none":
-            inner = ring_inner(extent)
-            Ring(self.ring, "B").draw(canvas, inner)
-            for trans, row in drawn:
-                row.reach(canvas, inner, trans)
+        enclosed(canvas, self.device, drawn, extent, self.ring)
 
         # the buses of the rows above the labelled one
         found = pins(cell, self.ports)
