@@ -609,9 +609,10 @@ Review of the assembly plan and the floorplan
 ---------------------------------------------
 
 Findings F1 to F4 come from the review of the assembly plan in the shared design review record. Findings A1 and A2
-came up while drawing the floorplan. Run 12 is ``fiemo check tsense`` on the working tree that became the commit
-which added this table, and run 13 is ``.ci/run`` on a clean clone of that commit under ``taskset -c 0,1``, whose
-figures the closing note of that work gives.
+came up while drawing the floorplan. Run 12 is ``fiemo check tsense`` on the working tree of commit 7a737fb, and
+run 13 is ``.ci/run`` on a clean clone of commit 6f7c1ec under ``taskset -c 0,1``, which ended with exit 0 after
+1,441 tests passed, SIGNOFF PASS for the primitives and SIGNOFF OPEN for tsense with only pending rows open and
+faults 5 of 5.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +639,9 @@ figures the closing note of that work gives.
      - Breaks the CI rule.
      - The linearity bench may run at 10 ns once a recorded pair of runs shows the step's effect under 0.05 °C,
        and ``.ci/run`` is timed under ``taskset -c 0,1`` at every converter issue.
-     - Run 13, timed. The converter's benches are not built yet.
+     - Open. Run 13 took 47 min 36 s on 2 cores, which leaves about 12 minutes against the about 25 minutes (49
+       CPU-minutes) that the budget counts for the converter at 10 ns, so CI must shed time before the
+       converter's benches land. The tsense sign-off's benches took 1,908 s of it and its faults 322 s.
    * - F3. The cells already use met3 and met4
      - tsense_vtoi has 1,055 µm² of met4 and tsense_ref 124 µm², in the jumpers of ``fiemo.placement`` between
        their columns, so a converter net on met4 across them would short. In ``build/tsense/blockages.toml``
