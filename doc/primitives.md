@@ -367,7 +367,7 @@ its list before signoff.
 | pair_pfet | the same pair of pfet_01v8_lvt in an nwell ring | mismatch |
 | pair_nfet_core, pair_pfet_core | minimum core gates, with two dummies and with single alternating fingers | none |
 | pair_nfet_centroid | a 1:4 centroid row | none |
-| pair_nfet_rows | the PTAT core's 1:10 self-cascode folded into three rows, 31.6 by 21.7 um | none |
+| pair_nfet_rows | the PTAT core's 1:10 self-cascode folded into three rows, 31.6 by 21.7 um, 687 um² in `.ci/run` on a clean clone of commit 6f7c1ec | none |
 | pair_pfet_short | a minimum-length low-threshold pfet | none |
 | mirror_pfet | the README's mirror, the converter's charge source | mirror |
 | mirror_nfet | an nfet_01v8_lvt 1:1:1 centroid mirror in a ptap ring, the converter's discharge sink | mirror |

@@ -36,7 +36,8 @@ device must still build for its row to catch it. The cells sit in three rows.
 ![Floorplan of tsense drawn to scale from the cells' GDS](tsense_floorplan.png)
 
 The figure and `doc/tsense_floorplan.txt` are made by `study/floorplan.py` (`make study`) from the table and the
-cells' GDS.
+cells' GDS. The drawn areas below are those of the cells of commit 7a737fb, which run 13 (`.ci/run` on a clean
+clone of commit 6f7c1ec) also reports as each cell's area figure.
 
 | Cell | Orientation | Drawn, µm² | Box, µm² | Box, µm |
 |---|---|---|---|---|

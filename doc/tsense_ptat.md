@@ -150,6 +150,8 @@ names the shared ring for each cell with its rail. Six met3 tracks run over the 
 each net, and VSS and R run beside it next to RB, so that RB's stubs cross no cell. Met2 stubs join the cells'
 buses and rings to the tracks. The ports are labelled on their tracks. The cell uses no layer above met3.
 
+The sizes below are those of the cells of commit 7a737fb, whose whole area run 13 (`.ci/run` on a clean clone of commit 6f7c1ec) reports as 5,394.4 um².
+
 | Cell | W × H, um | um² |
 |---|---|---|
 | tsense_ptat_core, M2 and M4, with its ring | 60.5 × 8.8 | 534 |
