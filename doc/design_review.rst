@@ -553,7 +553,8 @@ working tree before commit e9ac9dd, run outside the project and not committed.
      - At fs, 27 °C and 0.9 V the string keeps 80.4 mV and the swing falls by 0.395 % against 1.0 V, and by 0.15
        to 0.21 % at the other corners, which at 0.3 %/°C is about 1.3 °C of reading at fs against the 2.0 °C
        supply_shift stretch row.
-     - Takes most of the supply_shift stretch row and breaks the headroom rule below 1.0 V.
+     - Adds to the supply_shift stretch row, which fails at tt mainly through IB, and breaks the headroom rule
+       below 1.0 V.
      - Lower GH with a wider or shorter thick-oxide lower device and re-centre the stack. Not made.
      - Open. The line bench of the assembled converter.
    * - G3. tsense_ref is larger than its floorplan box

@@ -73,3 +73,5 @@ tracks free, and the table routes no net over them.
   A2, and the row stays on `signoff/pending` with the table's figure.
 - tsense_vtoi and tsense_ref keep met4 in their own wiring (finding F3).
 - No wire of the assembly is drawn, so the table's routing is a plan that the assembly's DRC and LVS will judge.
+- The supply_shift stretch row fails on the cells joined as the converter at tt, 27 °C, mainly because IB follows
+  the supply.

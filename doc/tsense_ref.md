@@ -190,7 +190,8 @@ floorplan issue redraws the cells into their boxes.
 - No mismatch samples were run. The RefLow lower device is 0.25 µm long, and the converter's mismatch row, trimmed at
   0 and 50 °C, judges the spread of the swing once the converter is assembled.
 - RefHigh's bias string keeps only 80.4 mV at fs, 27 °C with a 0.9 V supply, and the swing then falls by 0.395 %
-  (design review G2). The line bench of the assembled converter measures the reading's shift.
+  (design review G2). The supply_shift stretch row already fails at tt, mainly through IB (converter datasheet,
+  Not met).
 - Driven by tsense_ref rather than by ideal sources, each comparator is up to 57 ns slower, because the levels move
   by up to about 1 mV as the comparators switch (design review G4). The comparator rows hold their references ideal.
 - fiemo's ngspice runner lacks signoff's `ngbehavior=hsa`, so the sizing's share prediction at ss and ff differs from
